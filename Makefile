@@ -1,0 +1,53 @@
+# ditphase build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CELLS := dividers bias cml_buffer
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists lo test unit signoff pending powerup lockrange clean
+
+all: netlists
+
+# Netlist the leaf blocks with the kit's xschemrc
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch $(SCHEMATICS) xschem/netlist.sh
+	@mkdir -p build/netlists
+	bash xschem/netlist.sh $* $@
+
+# Whole circuit at 4.88 GHz at the typical corner, with a plot of the outputs
+lo: netlists
+	signoff sim signoff/ditphase.toml quadrature --corner tt_27C_1v80 --samples 0 --out build/lo
+	$(PYTHON) scripts/plot_lo.py build/lo/spec/quadrature/tt_27C_1v80/quadrature.dat build/lo.png
+
+# Project tests, then sign-off of every configuration, then the open items
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Power-up from a 1 ns supply ramp at tt and ss, 1.5 us each (outside CI)
+powerup: netlists
+	cd scripts && $(PYTHON) powerup.py
+
+# One-sided lock range at one corner by bisection on the carrier frequency (outside CI)
+CORNER ?= tt_27C_1v80
+lockrange: netlists
+	cd scripts && $(PYTHON) lockrange.py --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+* Bench fixture around ditphase
+
+* Parameters set by each deck: fin_ghz, fine_i, fine_q, ripple_mv. The band search sets search and band.
+.param search=1 band=0
+.param fin={fin_ghz*1e9}
+.param carrier_pk={0.3*(1-search)}
+
+* supply with optional 40 MHz ripple, and a 1 ns ramp from zero for the power-up run
+.param powerup=0
+vvdd vdd vdd_ripple dc 0 pwl(0 {-vdd*powerup} 1n 0)
+vripple vdd_ripple 0 dc {vdd} sin({vdd} {ripple_mv*1e-3} 40e6)
+
+* 100 uA bias from a source of 1 Mohm output resistance
+ibias_src vdd ibias 100u
+rbias_out vdd ibias 1meg
+
+* carrier, antiphase sines behind 50 ohm
+vcar_p src_p 0 dc 0 sin(0 {carrier_pk} {fin})
+vcar_n src_n 0 dc 0 sin(0 {-carrier_pk} {fin})
+rcar_p src_p carrier_p 50
+rcar_n src_n carrier_n 50
+
+* carrier frequency as a node, read by the band search
+vfin_ref fin_ref 0 {fin_ghz}
+
+* band code: steps 0 to 3 in 8 ns windows after 10 ns while searching, else the chosen band
+bband0 drv_band0 0 V = v(vdd) * (search > 0.5 ?
++ (min(max(floor((time-10e-9)/8e-9),0),3) - 2*floor(min(max(floor((time-10e-9)/8e-9),0),3)/2))
++ : (band - 2*floor(band/2)))
+bband1 drv_band1 0 V = v(vdd) * (search > 0.5 ?
++ floor(min(max(floor((time-10e-9)/8e-9),0),3)/2) : floor(band/2))
+rband0 drv_band0 band0 1k
+rband1 drv_band1 band1 1k
+
+* fine codes, each bit from vdd through 1 kohm so supply ripple rides on it
+.param fi0={fine_i-2*floor(fine_i/2)} fi1={floor(fine_i/2)-2*floor(fine_i/4)}
+.param fi2={floor(fine_i/4)-2*floor(fine_i/8)} fi3={floor(fine_i/8)-2*floor(fine_i/16)}
+.param fi4={floor(fine_i/16)-2*floor(fine_i/32)}
+.param fq0={fine_q-2*floor(fine_q/2)} fq1={floor(fine_q/2)-2*floor(fine_q/4)}
+.param fq2={floor(fine_q/4)-2*floor(fine_q/8)} fq3={floor(fine_q/8)-2*floor(fine_q/16)}
+.param fq4={floor(fine_q/16)-2*floor(fine_q/32)}
+efi0 drv_fi0 0 vdd 0 {fi0}
+efi1 drv_fi1 0 vdd 0 {fi1}
+efi2 drv_fi2 0 vdd 0 {fi2}
+efi3 drv_fi3 0 vdd 0 {fi3}
+efi4 drv_fi4 0 vdd 0 {fi4}
+efq0 drv_fq0 0 vdd 0 {fq0}
+efq1 drv_fq1 0 vdd 0 {fq1}
+efq2 drv_fq2 0 vdd 0 {fq2}
+efq3 drv_fq3 0 vdd 0 {fq3}
+efq4 drv_fq4 0 vdd 0 {fq4}
+rfi0 drv_fi0 fine_i0 1k
+rfi1 drv_fi1 fine_i1 1k
+rfi2 drv_fi2 fine_i2 1k
+rfi3 drv_fi3 fine_i3 1k
+rfi4 drv_fi4 fine_i4 1k
+rfq0 drv_fq0 fine_q0 1k
+rfq1 drv_fq1 fine_q1 1k
+rfq2 drv_fq2 fine_q2 1k
+rfq3 drv_fq3 fine_q3 1k
+rfq4 drv_fq4 fine_q4 1k
+
+* device under test
+xdut vdd 0 carrier_p carrier_n ibias band0 band1
++ fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4
++ lo_i_p lo_i_n lo_q_p lo_q_n ditphase
+
+* passive mixer quads on the LO pairs, sources and drains where the switches toggle
+.subckt mixer_quad lo_p lo_n rf_p rf_n if_p if_n vss
+xm1 rf_p lo_p if_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm2 rf_p lo_n if_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm3 rf_n lo_p if_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm4 rf_n lo_n if_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+.ends mixer_quad
+.param vmix={vdd-0.7}
+vmix mix 0 {vmix}
+rrf_ip mix rf_ip 50
+rrf_in mix rf_in 50
+rif_ip mix if_ip 1k
+rif_in mix if_in 1k
+rrf_qp mix rf_qp 50
+rrf_qn mix rf_qn 50
+rif_qp mix if_qp 1k
+rif_qn mix if_qn 1k
+xmix_i lo_i_p lo_i_n rf_ip rf_in if_ip if_in 0 mixer_quad
+xmix_q lo_q_p lo_q_n rf_qp rf_qn if_qp if_qn 0 mixer_quad
+
+* differential kick on both tanks, since a symmetric circuit never leaves its balance
+.ic v(xdut.ti_p)={vdd+0.025} v(xdut.ti_n)={vdd-0.025}
++ v(xdut.tq_p)={vdd+0.025} v(xdut.tq_n)={vdd-0.025}

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# Quadrature bench figures
+
+import measure
+
+
+def main(argv):
+    folder = measure.run_folder(argv)
+    record = measure.Record(folder, "quadrature.dat", extra=("supply",))
+    window = record.last_window()
+    first = record.first_window()
+
+    # Measure both outputs against half the carrier
+    i = record.output("lo_i", window)
+    q = record.output("lo_q", window)
+    difference = measure.difference_deg(i, q)
+
+    # Compare the supply current at both ends to show the bias has settled
+    supply_ma = record.mean("supply", window) * 1e3
+    supply_first_ma = record.mean("supply", first) * 1e3
+
+    # Reject a current saved with the wrong sign, which would pass any maximum
+    if min(supply_ma, supply_first_ma) <= 0:
+        record.fail(f"supply reads {min(supply_ma, supply_first_ma):.3f} mA, not the positive current drawn")
+
+    return [
+        ("locked", i.locked and q.locked),
+        ("error_deg", difference - 90),
+        ("diff_deg", difference),
+        ("drift_deg", max(i.drift, q.drift)),
+        ("supply_ma", supply_ma),
+        ("supply_first_ma", supply_first_ma),
+        ("supply_last_ma", supply_ma),
+        ("supply_settle_pct", 100 * (supply_first_ma - supply_ma) / supply_ma),
+        ("swing_i_mv", i.swing_mv),
+        ("swing_q_mv", q.swing_mv),
+    ]
+
+
+if __name__ == "__main__":
+    measure.run("quadrature", main)

@@ -1,0 +1,34 @@
+* ditphase power-up from a 1 ns supply ramp
+
+.param fin_ghz=4.88 fine_i=16 fine_q=16 ripple_mv=0
+.include ../spice/coil.spice
+.include ../spice/ditphase.spice
+.include fixture.spice
+
+.control
+set num_threads=1
+save v(src_p) v(src_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vvdd) v(xdut.vtail) v(xdut.vcasc)
+tran 5p 1.5u uic
+
+* bias settling, supply current over three windows
+meas tran supply_0u5_ma avg i(vvdd) from=0.45u to=0.5u
+meas tran supply_1u0_ma avg i(vvdd) from=0.95u to=1.0u
+meas tran supply_1u5_ma avg i(vvdd) from=1.45u to=1.5u
+meas tran vtail_1u5 avg v(xdut.vtail) from=1.45u to=1.5u
+let supply_0u5_ma = -1000*supply_0u5_ma
+let supply_1u0_ma = -1000*supply_1u0_ma
+let supply_1u5_ma = -1000*supply_1u5_ma
+echo "powerup_supply_0u5_ma = $&supply_0u5_ma"
+echo "powerup_supply_1u0_ma = $&supply_1u0_ma"
+echo "powerup_supply_1u5_ma = $&supply_1u5_ma"
+
+let carrier = v(src_p) - v(src_n)
+let lo_i = v(lo_i_p) - v(lo_i_n)
+let lo_q = v(lo_q_p) - v(lo_q_n)
+let supply = -i(vvdd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata quadrature.dat carrier lo_i lo_q supply
+.endc
+.end
