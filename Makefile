@@ -26,7 +26,7 @@ lo: netlists
 # Project tests, then sign-off of every configuration, then the open items
 test: unit signoff pending
 
-unit:
+unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -9,7 +9,7 @@ let op_supply_ma = -1000*i(vvdd)
 echo "op_supply_ma = $&op_supply_ma"
 
 * one transient through the four band codes, 10 ns start then 8 ns windows
-save v(lo_i_p) v(lo_i_n) v(fin_ref)
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(fin_ref)
 tran 10p 42n
 
 * preset every measure, because a failed meas keeps the old value
@@ -88,6 +88,21 @@ end
 let band_offset_pct = 100*(f_band[best] - f_half)/f_half
 echo "band = $&best"
 echo "band_offset_pct = $&band_offset_pct"
+
+* free-running Q against I in the chosen band, the mismatch that sets the untrimmed error
+let lo_q = v(lo_q_p) - v(lo_q_n)
+let window_start = 12n + 8n*best
+let window_end = window_start + 6n
+let tqa = -1
+let tqb = -1
+meas tran tqa when lo_q=0 rise=1 from=$&window_start to=$&window_end
+meas tran tqb when lo_q=0 rise=13 from=$&window_start to=$&window_end
+if tqa le 0 | tqb le tqa
+  echo "band search failed: Q has too few crossings in the chosen band"
+  quit 1
+end
+let free_running_mismatch_pct = 100*(12/(tqb-tqa) - f_band[best])/f_band[best]
+echo "free_running_mismatch_pct = $&free_running_mismatch_pct"
 
 * carrier on, chosen band
 alterparam search=0

@@ -3,7 +3,9 @@
 * Parameters set by each deck: fin_ghz, fine_i, fine_q, ripple_mv. The band search sets search and band.
 .param search=1 band=0
 .param fin={fin_ghz*1e9}
-.param carrier_pk={0.3*(1-search)}
+* carrier_on=0 leaves the dividers free-running, for the fine-range run
+.param carrier_on=1
+.param carrier_pk={0.3*(1-search)*carrier_on}
 
 * supply with optional 40 MHz ripple, and a 1 ns ramp from zero for the power-up run
 .param powerup=0

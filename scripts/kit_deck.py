@@ -25,8 +25,8 @@ def corner(name):
     raise SystemExit(f"unknown corner {name}; known: {', '.join(c['name'] for c in corners)}")
 
 
-def header(entry):
-    """Model includes of the kit's continuous SKY130 models at one corner."""
+def header(entry, seed=None):
+    """Model includes of the kit's continuous SKY130 models at one corner, with mismatch when seeded."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("PDK_ROOT is not set")
@@ -41,7 +41,8 @@ def header(entry):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/res_{rescap}__cap_{rescap}.spice",
               f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    lines = [f"* {entry['name']}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+    switch = 0 if seed is None else 1
+    lines = [f"* {entry['name']}", f".param MC_MM_SWITCH={switch}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     for name in files:
         path = base / name
@@ -49,6 +50,8 @@ def header(entry):
             raise SystemExit(f"kit file missing: {path}")
         lines.append(f".include {path}")
     lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return lines
 
 
@@ -66,10 +69,10 @@ def inline(deck):
     return out
 
 
-def assemble(deck, entry, params):
+def assemble(deck, entry, params, seed=None):
     """Whole deck: title, kit header, netlists, bench, then parameter overrides."""
     body = inline(deck)
-    lines = [body[0]] + header(entry)
+    lines = [body[0]] + header(entry, seed)
     for name in NETLISTS:
         path = ROOT / name
         if not path.exists():
@@ -81,11 +84,11 @@ def assemble(deck, entry, params):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, entry, params, folder, name="run"):
+def run(deck, entry, params, folder, name="run", seed=None):
     """Run one deck in its own folder and return the log; fail on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(assemble(deck, entry, params))
+    (folder / f"{name}.sp").write_text(assemble(deck, entry, params, seed))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import kit_deck
 
+sys.path.insert(0, str(kit_deck.ROOT / "benches" / "post"))
+import measure  # noqa: E402
+
 ROOT = kit_deck.ROOT
 STEPS = 7
 
@@ -23,6 +26,17 @@ def locked(entry, band, fin_ghz, folder):
         raise RuntimeError(f"lock script failed in {folder}: {result.stderr.strip()}")
     figures = kit_deck.figures(result.stdout)
     return figures["locked"] == 1
+
+
+def free_running(table, name):
+    """Frequency of one output over the last 20 ns of a carrier-off run."""
+    time = table["time"]
+    keep = time > time[-1] - 20e-9
+    values = table[name][keep]
+    crossings = measure.rising_crossings(time[keep], values, 0.25 * measure.half_peak(values))
+    if crossings.size < 8:
+        raise RuntimeError(f"{name} has {crossings.size} crossings in the fine-range run")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
 def edge(entry, band, centre, inside, outside, folder):
@@ -57,6 +71,16 @@ def main():
     band = int(figures["band"])
     centre = 2 * figures[f"band{band}_ghz"]
     print(f"band {band}, free-running {centre / 2:.4f} GHz at fine codes 16", flush=True)
+
+    # Fine range: free-running I at code 0 and Q at code 31
+    params = {"search": 0, "band": band, "carrier_on": 0, "fine_i": 0, "fine_q": 31}
+    kit_deck.run(ROOT / "benches" / "lockrange.sp", entry, params, out / "fine")
+    table = measure.read_table(str(out / "fine" / "lock.dat"), ["lo_i", "lo_q"])
+    top = free_running(table, "lo_i")
+    bottom = free_running(table, "lo_q")
+    print(f"fine_0_ghz = {top / 1e9:.4f}")
+    print(f"fine_31_ghz = {bottom / 1e9:.4f}")
+    print(f"fine_range_pct = {100 * (top - bottom) / (centre * 0.5e9):.2f}", flush=True)
 
     # Bisect both edges in parallel
     with ThreadPoolExecutor(max_workers=2) as pool:

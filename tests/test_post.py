@@ -225,6 +225,17 @@ def test_tuning(tmp_path, order, swap):
     assert result["drift_deg"] == pytest.approx(0.7, abs=0.03)
     assert result["swing_mv"] == pytest.approx(290.0, abs=0.5)
     assert result["imbalance_db"] == pytest.approx(20 * math.log10(360 / 290), abs=0.01)
+    assert result["locked"] == 1
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+@pytest.mark.parametrize("swap", [False, True], ids=["iq", "qi"])
+def test_tuning_unlocked_pair(tmp_path, position, swap):
+    names = list(TUNING)
+    names[position] = "unlocked_i"
+    files = dict(zip(("tuning_0_31.dat", "tuning_16_16.dat", "tuning_31_0.dat"), names))
+    result = bench("tuning", tmp_path, files, swap)
+    assert result["locked"] == 0
 
 
 # Window alignment
@@ -286,6 +297,7 @@ def test_supply_ripple(tmp_path, shift, swap):
         tolerance = 0.05 if RIPPLE[name] == 0 else 0.1
         assert result[f"phase_ripple_{pair}_deg"] == pytest.approx(RIPPLE[name], abs=tolerance), pair
     assert result["phase_ripple_deg"] == pytest.approx(2.5, abs=0.1)
+    assert result["locked"] == 1
 
 
 # Run folder
