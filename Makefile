@@ -21,6 +21,8 @@ build/netlists/%.spice: xschem/%.sch $(SCHEMATICS) xschem/netlist.sh
 # Whole circuit at 4.88 GHz at the typical corner, with a plot of the outputs
 lo: netlists
 	signoff sim signoff/ditphase.toml quadrature --corner tt_27C_1v80 --samples 0 --out build/lo
+	@grep -E '^(band|band_offset_pct|op_supply_ma) =' build/lo/spec/quadrature/tt_27C_1v80/run.log
+	@$(PYTHON) benches/post/quadrature.py build/lo/spec/quadrature/tt_27C_1v80 2>/dev/null
 	$(PYTHON) scripts/plot_lo.py build/lo/spec/quadrature/tt_27C_1v80/quadrature.dat build/lo.png
 
 # Project tests, then sign-off of every configuration, then the open items
