@@ -63,17 +63,8 @@ Bias filter too slow for power-up
 ---------------------------------
 
 The first power-up run (1 ns supply ramp, 1.5 us) drew only 2.3 mA at tt and
-1.0 mA at ss after 1.5 us, and neither divider oscillated. The 180 kohm filter
-resistors, with the 1.8 pF MIM and about 4 pF of tail gates on ``vtail``, gave
-a time constant near 1.1 us. The filter resistors are now 41 to 134 kohm, for
+1.0 mA at ss after 1.5 us, and neither divider oscillated. The 200 um filter
+resistors (about 220 kohm), with the 1.8 pF MIM and about 4 pF of tail gates on
+``vtail``, gave a time constant near 1.3 us. The filter resistors are now 41 to 134 kohm, for
 corners near 0.65 MHz, still far below the 40 MHz ripple. Both corners now lock
 within 1.5 us.
-
-Symmetric tanks do not start after a supply ramp
-------------------------------------------------
-
-With the nominal models, a power-up run from zero never oscillated even with
-the bias settled, because the .ic kick is lost while the supply ramps and a
-symmetric circuit has no differential excitation. The power-up run now enables
-mismatch with a fixed seed, as a real tank starts from its mismatch and noise.
-This is a property of the simulation, not a change to the circuit.

@@ -25,8 +25,8 @@ def corner(name):
     raise SystemExit(f"unknown corner {name}; known: {', '.join(c['name'] for c in corners)}")
 
 
-def header(entry, seed=None):
-    """Model includes of the kit's continuous SKY130 models at one corner, with mismatch when seeded."""
+def header(entry):
+    """Model includes of the kit's continuous SKY130 models at one corner."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("PDK_ROOT is not set")
@@ -41,8 +41,7 @@ def header(entry, seed=None):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/res_{rescap}__cap_{rescap}.spice",
               f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    switch = 0 if seed is None else 1
-    lines = [f"* {entry['name']}", f".param MC_MM_SWITCH={switch}", ".param MC_PR_SWITCH=0",
+    lines = [f"* {entry['name']}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     for name in files:
         path = base / name
@@ -50,8 +49,6 @@ def header(entry, seed=None):
             raise SystemExit(f"kit file missing: {path}")
         lines.append(f".include {path}")
     lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
     return lines
 
 
@@ -69,10 +66,10 @@ def inline(deck):
     return out
 
 
-def assemble(deck, entry, params, seed=None):
+def assemble(deck, entry, params):
     """Whole deck: title, kit header, netlists, bench, then parameter overrides."""
     body = inline(deck)
-    lines = [body[0]] + header(entry, seed)
+    lines = [body[0]] + header(entry)
     for name in NETLISTS:
         path = ROOT / name
         if not path.exists():
@@ -84,20 +81,23 @@ def assemble(deck, entry, params, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, entry, params, folder, name="run", seed=None):
+def run(deck, entry, params, folder, name="run"):
     """Run one deck in its own folder and return the log; fail on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(assemble(deck, entry, params, seed))
+    (folder / f"{name}.sp").write_text(assemble(deck, entry, params))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if re.search(r"\berror\b|failed", line, re.I) and "measure" not in line.lower()]
+    # A deck checks its own measures, so a failed meas alone is no error here
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    failed = [line for line in lines
+              if re.search(r"\berror\b|failed", line, re.I) and not re.match(r"(error: )?meas(ure)?\b", line, re.I)]
     if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {folder}: {(failed or ['exit code'])[0]}")
+        reason = failed[-1] if failed else (lines[-1] if lines else "no output")
+        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}): {reason}")
     return log
 
 

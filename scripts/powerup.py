@@ -9,7 +9,6 @@ from concurrent.futures import ThreadPoolExecutor
 import kit_deck
 
 ROOT = kit_deck.ROOT
-SEED = 1
 
 
 def powerup(name, out):
@@ -21,9 +20,8 @@ def powerup(name, out):
                                            {"fin_ghz": 4.88}, folder / "search"))
     band = int(search["band"])
     print(f"{name}: power-up run at band {band}", flush=True)
-    # Mismatch is on, because a perfectly symmetric tank never starts from a ramp
     log = kit_deck.run(ROOT / "benches" / "powerup.sp", entry,
-                       {"search": 0, "band": band, "powerup": 1}, folder / "run", seed=SEED)
+                       {"search": 0, "band": band, "powerup": 1}, folder / "run")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "quadrature.py"),
                              str(folder / "run")], capture_output=True, text=True)
     if result.returncode != 0:
