@@ -98,7 +98,7 @@ Other records, each from the run named:
 | CPU time of one 50 ns whole-circuit run at tt | about 6 s | difference of the tuning and quadrature benches, `signoff sim --samples 0` |
 | CPU time of each bench at tt | quadrature 14 s, lock 61 s (five carrier frequencies), tuning 27 s, supply 38 s | `signoff sim BENCH --corner tt_27C_1v80 --samples 0` |
 | whole sign-off run | 2 min 16 s wall, 14 CPU minutes, 8 cores | `signoff run signoff/ditphase.toml` |
-| CI wall time | CIWALL | `bash .ci/run` on a clean clone with an empty HOME |
+| CI wall time | 3 min 0 s (16 CPU minutes), exit 0, last sign-off line SIGNOFF OPEN | `bash .ci/run` on a clean clone with an empty HOME |
 
 `doc/failures.rst` keeps the design failures met so far, and `doc/design_review.rst` the review findings with the runs that cover them. `signoff/pending` lists what is not built yet.
 
