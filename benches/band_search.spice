@@ -7,6 +7,14 @@ set num_threads=1
 op
 let op_supply_ma = -1000*i(vvdd)
 echo "op_supply_ma = $&op_supply_ma"
+let ibias_ua = 1e6*i(vibias_sense)
+let ibias_headroom_v = v(vdd) - v(ibias)
+echo "ibias_ua = $&ibias_ua"
+echo "ibias_headroom_v = $&ibias_headroom_v"
+
+* tail saturation margins, probed by names found in the simulated netlist
+shell python3 $ROOT/benches/post/devices.py .
+source tail_probe.ctl
 
 * one transient through the four band codes, 10 ns start then 8 ns windows
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(fin_ref)
@@ -26,19 +34,19 @@ let pp1 = -1
 let pp2 = -1
 let pp3 = -1
 
-* time 12 output periods in the last 6 ns of each window
+* time 11 output periods in the last 6 ns of each window, enough down to 2.0 GHz
 let lo_i = v(lo_i_p) - v(lo_i_n)
 meas tran ta0 when lo_i=0 rise=1 from=12n to=18n
-meas tran tb0 when lo_i=0 rise=13 from=12n to=18n
+meas tran tb0 when lo_i=0 rise=12 from=12n to=18n
 meas tran pp0 pp lo_i from=12n to=18n
 meas tran ta1 when lo_i=0 rise=1 from=20n to=26n
-meas tran tb1 when lo_i=0 rise=13 from=20n to=26n
+meas tran tb1 when lo_i=0 rise=12 from=20n to=26n
 meas tran pp1 pp lo_i from=20n to=26n
 meas tran ta2 when lo_i=0 rise=1 from=28n to=34n
-meas tran tb2 when lo_i=0 rise=13 from=28n to=34n
+meas tran tb2 when lo_i=0 rise=12 from=28n to=34n
 meas tran pp2 pp lo_i from=28n to=34n
 meas tran ta3 when lo_i=0 rise=1 from=36n to=42n
-meas tran tb3 when lo_i=0 rise=13 from=36n to=42n
+meas tran tb3 when lo_i=0 rise=12 from=36n to=42n
 meas tran pp3 pp lo_i from=36n to=42n
 
 * fail rather than guess when a window has too few crossings or too little swing
@@ -51,10 +59,10 @@ end
 
 * free-running frequency and swing of each band
 let f_band = vector(4)
-let f_band[0] = 12/(tb0-ta0)
-let f_band[1] = 12/(tb1-ta1)
-let f_band[2] = 12/(tb2-ta2)
-let f_band[3] = 12/(tb3-ta3)
+let f_band[0] = 11/(tb0-ta0)
+let f_band[1] = 11/(tb1-ta1)
+let f_band[2] = 11/(tb2-ta2)
+let f_band[3] = 11/(tb3-ta3)
 let band0_ghz = f_band[0]/1e9
 let band1_ghz = f_band[1]/1e9
 let band2_ghz = f_band[2]/1e9
@@ -96,12 +104,12 @@ let window_end = window_start + 6n
 let tqa = -1
 let tqb = -1
 meas tran tqa when lo_q=0 rise=1 from=$&window_start to=$&window_end
-meas tran tqb when lo_q=0 rise=13 from=$&window_start to=$&window_end
+meas tran tqb when lo_q=0 rise=12 from=$&window_start to=$&window_end
 if tqa le 0 | tqb le tqa
   echo "band search failed: Q has too few crossings in the chosen band"
   quit 1
 end
-let free_running_mismatch_pct = 100*(12/(tqb-tqa) - f_band[best])/f_band[best]
+let free_running_mismatch_pct = 100*(11/(tqb-tqa) - f_band[best])/f_band[best]
 echo "free_running_mismatch_pct = $&free_running_mismatch_pct"
 
 * carrier on, chosen band

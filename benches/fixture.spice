@@ -12,9 +12,11 @@
 vvdd vdd vdd_ripple dc 0 pwl(0 {-vdd*powerup} 1n 0)
 vripple vdd_ripple 0 dc {vdd} sin({vdd} {ripple_mv*1e-3} 40e6)
 
-* 100 uA bias from a source of 1 Mohm output resistance
-ibias_src vdd ibias 100u
-rbias_out vdd ibias 1meg
+* 100 uA bias from a pfet_01v8 mirror on vdd, as the receiver feeds it
+iref_bias ref_bias 0 100u
+xmp_ref ref_bias ref_bias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xmp_out ibias_out ref_bias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+vibias_sense ibias_out ibias 0
 
 * carrier, antiphase sines behind 50 ohm
 vcar_p src_p 0 dc 0 sin(0 {carrier_pk} {fin})

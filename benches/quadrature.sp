@@ -10,7 +10,39 @@
 * measured run, carrier on
 save v(src_p) v(src_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vvdd)
 save v(xdut.ti_p) v(xdut.ti_n) v(xdut.tq_p) v(xdut.tq_n)
+save v(xdut.xdividers.xi.s) v(xdut.xdividers.xi.sd) v(xdut.xdividers.xq.s) v(xdut.xdividers.xq.sd)
+save i(v.xdut.xcoil_i.vtap) i(v.xdut.xcoil_q.vtap)
 tran 5p 50n
+
+* quad drain potentials, pair side against dump side, over the last 20 ns
+let drain_i = v(xdut.xdividers.xi.s) - v(xdut.xdividers.xi.sd)
+let drain_q = v(xdut.xdividers.xq.s) - v(xdut.xdividers.xq.sd)
+let drain_i_avg = 1
+let drain_q_avg = 1
+meas tran drain_i_avg avg drain_i from=30n to=50n
+meas tran drain_q_avg avg drain_q from=30n to=50n
+let quad_drain_offset_mv = 1000*abs(drain_i_avg)
+if abs(drain_q_avg) gt abs(drain_i_avg)
+  let quad_drain_offset_mv = 1000*abs(drain_q_avg)
+end
+echo "quad_drain_offset_mv = $&quad_drain_offset_mv"
+
+* DC share of each tail that reaches the cross pair, through its coil's centre tap
+let pair_i_avg = -1
+let pair_q_avg = -1
+let coil_i = i(v.xdut.xcoil_i.vtap)
+let coil_q = i(v.xdut.xcoil_q.vtap)
+meas tran pair_i_avg avg coil_i from=30n to=50n
+meas tran pair_q_avg avg coil_q from=30n to=50n
+let pair_share_i_pct = 1e5*pair_i_avg/$tail_xi_ma
+let pair_share_q_pct = 1e5*pair_q_avg/$tail_xq_ma
+echo "pair_share_i_pct = $&pair_share_i_pct"
+echo "pair_share_q_pct = $&pair_share_q_pct"
+let pair_share_pct = pair_share_i_pct
+if abs(pair_share_q_pct - 50) gt abs(pair_share_i_pct - 50)
+  let pair_share_pct = pair_share_q_pct
+end
+echo "pair_share_pct = $&pair_share_pct"
 
 * least tank swing over the last 20 ns
 let tank_i = v(xdut.ti_p) - v(xdut.ti_n)

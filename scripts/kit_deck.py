@@ -53,7 +53,7 @@ def header(entry):
 
 
 def inline(deck):
-    """Deck text with its includes made absolute, checked to exist."""
+    """Deck text with its includes read in and $ROOT set, as sign-off gives it."""
     out = []
     for line in Path(deck).read_text().splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
@@ -61,20 +61,16 @@ def inline(deck):
             path = (Path(deck).parent / match.group(1)).resolve()
             if not path.exists():
                 raise SystemExit(f"{deck}: include not found: {path}")
-            line = f".include {path}"
-        out.append(line)
+            out += inline(path)
+            continue
+        out.append(line.replace("$ROOT", str(ROOT)))
     return out
 
 
 def assemble(deck, entry, params):
     """Whole deck: title, kit header, netlists, bench, then parameter overrides."""
     body = inline(deck)
-    lines = [body[0]] + header(entry)
-    for name in NETLISTS:
-        path = ROOT / name
-        if not path.exists():
-            raise SystemExit(f"netlist missing: {path} (run make netlists)")
-        lines.append(f".include {path}")
+    lines = [body[0]] + header(entry) + [".include cells.spice"]
     lines += body[1:-1] if body[-1].strip().lower() == ".end" else body[1:]
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines.append(".end")
@@ -85,6 +81,15 @@ def run(deck, entry, params, folder, name="run"):
     """Run one deck in its own folder and return the log; fail on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Lay out the folder as sign-off does, because the benches probe cells.spice
+    cells = []
+    for netlist in NETLISTS:
+        path = ROOT / netlist
+        if not path.exists():
+            raise SystemExit(f"netlist missing: {path} (run make netlists)")
+        cells.append(path.read_text())
+    (folder / "cells.spice").write_text("\n".join(cells))
     (folder / f"{name}.sp").write_text(assemble(deck, entry, params))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,

@@ -5,9 +5,12 @@
 .param lhalf={ldiff/(2*(1+k))}
 .param rhalf={3.14159265*fq*ldiff/q}
 
+* centre-tap current sense, which carries the cross pair's whole DC current
+vtap tap centre 0
+
 * halves, dotted in the same sense so the mutual adds in the differential mode
-l1 side_p tap {lhalf}
-l2 tap side_n {lhalf}
+l1 side_p centre {lhalf}
+l2 centre side_n {lhalf}
 k12 l1 l2 {k}
 
 * winding loss

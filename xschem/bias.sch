@@ -4,69 +4,180 @@ K {}
 V {}
 S {}
 E {}
-T {Bias reference and filters} 60 -440 0 0 0.5 0.5 {}
-T {L 0.5 um (about 1.7k): puts vquad
-0.17 V above vcasc at 100 uA} 560 -270 0 0 0.2 0.2 {}
-T {L 3 um (about 4.1k): drops 0.41 V, leaving
-the tail about 0.22 V of drain headroom} 560 -160 0 0 0.2 0.2 {}
-T {W 2 um: 1/30 of the
-core cascode} 120 -40 0 0 0.2 0.2 {}
-T {W 10 L 0.5 um: mirror
-reference, 1/30 of the
-core tail} 120 70 0 0 0.2 0.2 {}
-T {F1, C1: L 36 um (about 41k) with 1.8 pF
-and 4 pF of tail gates: corner near 0.65 MHz,
-settles within 1 us of power-up} 560 110 0 0 0.2 0.2 {}
-T {F2, C2: L 105 um (about 118k),
-corner near 0.65 MHz} 800 30 0 0 0.2 0.2 {}
-T {F3, C3: L 120 um (about 134k),
-corner near 0.65 MHz} 1040 -90 0 0 0.2 0.2 {}
-T {F4, C4: as F3, C3} 1280 -90 0 0 0.2 0.2 {}
-N 300 -340 400 -340 {lab=ibias}
-N 400 -340 400 -300 {lab=ibias}
-N 400 -300 400 -270 {lab=ibias}
-N 400 -300 1080 -300 {lab=ibias}
-N 1080 -300 1320 -300 {lab=ibias}
-N 400 -210 400 -180 {lab=a}
-N 400 -180 840 -180 {lab=a}
-N 400 -180 300 -180 {lab=a}
-N 300 -180 300 -120 {lab=a}
-N 300 -120 300 -60 {lab=a}
-N 300 -60 360 -60 {lab=a}
-N 400 -120 400 -100 {lab=b}
-N 400 -100 400 -90 {lab=b}
-N 400 -100 500 -100 {lab=b}
-N 500 -100 600 -100 {lab=b}
-N 400 -60 430 -60 {lab=vss}
-N 400 -30 400 0 {lab=c}
-N 400 0 400 10 {lab=c}
-N 360 40 340 40 {lab=b}
-N 400 40 430 40 {lab=vss}
-N 400 70 400 100 {lab=vss}
-N 600 -40 600 -20 {lab=vtail}
-N 600 -20 600 -10 {lab=vtail}
-N 600 50 600 70 {lab=vss}
-N 840 -120 840 -100 {lab=vcasc}
-N 840 -100 840 -90 {lab=vcasc}
-N 840 -30 840 -10 {lab=vss}
-N 1080 -240 1080 -220 {lab=vquad}
-N 1080 -220 1080 -210 {lab=vquad}
-N 1080 -150 1080 -130 {lab=vss}
-N 1320 -240 1320 -220 {lab=vbuf}
-N 1320 -220 1320 -210 {lab=vbuf}
-N 1320 -150 1320 -130 {lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -240 2 1 {name=Rq
-L=0.5
-model=res_high_po_0p35
+T {Bias reference and filters} 60 -500 0 0 0.5 0.5 {}
+T {W/L 8 diode: ibias pin 0.8 V
+or more below vdd} 260 -160 0 0 0.2 0.2 {}
+T {copy of Mref, 100 uA
+into the pfet mirror} 600 -160 0 0 0.2 0.2 {}
+T {W/L 80 keeps the pfet
+mirror out of triode} 940 -160 0 0 0.2 0.2 {}
+T {82/80 of Mpd: trims the
+mirror drain-voltage error} 1280 -160 0 0 0.2 0.2 {}
+T {1/4 of Mpd: 25 uA
+into the cascode ladder} 1620 -160 0 0 0.2 0.2 {}
+T {1/30 of the divider cascode} 1960 -160 0 0 0.2 0.2 {}
+T {one finger of a tail
+device: 100 uA for 1 mA} 260 140 0 0 0.2 0.2 {}
+T {L 15.5 um: puts the quad
+sources about 0.27 V above mid} 600 140 0 0 0.2 0.2 {}
+T {W/L 0.52: vcasc puts
+mid near 0.3 V} 940 140 0 0 0.2 0.2 {}
+T {L 48 um with 1.9 pF and
+ten tail gates: 0.5 to 0.9 MHz} 1280 140 0 0 0.2 0.2 {}
+T {30x30 um, about 1.9 pF} 1620 140 0 0 0.2 0.2 {}
+T {L 120 um: 0.45 to 0.9 MHz} 1960 140 0 0 0.2 0.2 {}
+T {30x30 um, about 1.9 pF} 260 440 0 0 0.2 0.2 {}
+T {L 150 um: 0.25 to 0.5 MHz} 600 440 0 0 0.2 0.2 {}
+T {20x20 um, about 0.85 pF} 940 440 0 0 0.2 0.2 {}
+T {L 150 um: 0.3 to 0.6 MHz} 1280 440 0 0 0.2 0.2 {}
+T {20x20 um, about 0.85 pF} 1620 440 0 0 0.2 0.2 {}
+N 220 -230 220 -250 {lab=ibias}
+N 180 -200 160 -200 {lab=ibias}
+N 220 -170 220 -150 {lab=vss}
+N 220 -200 250 -200 {lab=vss}
+N 560 -230 560 -250 {lab=pgate}
+N 520 -200 500 -200 {lab=ibias}
+N 560 -170 560 -150 {lab=vss}
+N 560 -200 590 -200 {lab=vss}
+N 900 -170 900 -150 {lab=pgate}
+N 860 -200 840 -200 {lab=pgate}
+N 900 -230 900 -250 {lab=vdd}
+N 900 -200 930 -200 {lab=vdd}
+N 1240 -170 1240 -150 {lab=tref}
+N 1200 -200 1180 -200 {lab=pgate}
+N 1240 -230 1240 -250 {lab=vdd}
+N 1240 -200 1270 -200 {lab=vdd}
+N 1580 -170 1580 -150 {lab=qref}
+N 1540 -200 1520 -200 {lab=pgate}
+N 1580 -230 1580 -250 {lab=vdd}
+N 1580 -200 1610 -200 {lab=vdd}
+N 1920 -230 1920 -250 {lab=tref}
+N 1880 -200 1860 -200 {lab=cref}
+N 1920 -170 1920 -150 {lab=rmid}
+N 1920 -200 1950 -200 {lab=vss}
+N 220 70 220 50 {lab=rmid}
+N 180 100 160 100 {lab=tref}
+N 220 130 220 150 {lab=vss}
+N 220 100 250 100 {lab=vss}
+N 540 70 540 50 {lab=qref}
+N 540 130 540 150 {lab=cref}
+N 520 100 500 100 {lab=vss}
+N 900 70 900 50 {lab=cref}
+N 860 100 840 100 {lab=cref}
+N 900 130 900 150 {lab=vss}
+N 900 100 930 100 {lab=vss}
+N 1220 70 1220 50 {lab=tref}
+N 1220 130 1220 150 {lab=vtail}
+N 1200 100 1180 100 {lab=vss}
+N 1560 70 1560 50 {lab=vtail}
+N 1560 130 1560 150 {lab=vss}
+N 1900 70 1900 50 {lab=cref}
+N 1900 130 1900 150 {lab=vcasc}
+N 1880 100 1860 100 {lab=vss}
+N 200 370 200 350 {lab=vcasc}
+N 200 430 200 450 {lab=vss}
+N 540 370 540 350 {lab=qref}
+N 540 430 540 450 {lab=vquad}
+N 520 400 500 400 {lab=vss}
+N 880 370 880 350 {lab=vquad}
+N 880 430 880 450 {lab=vss}
+N 1220 370 1220 350 {lab=qref}
+N 1220 430 1220 450 {lab=vbuf}
+N 1200 400 1180 400 {lab=vss}
+N 1560 370 1560 350 {lab=vbuf}
+N 1560 430 1560 450 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=Mref
+W=16
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -150 2 1 {name=Rc
-L=3
-model=res_high_po_0p35
+}
+C {devices/lab_pin.sym} 220 -250 0 0 {name=l1 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 250 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -200 0 0 {name=Mfeed
+W=16
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=Mcr
-W=2
+}
+C {devices/lab_pin.sym} 560 -250 0 0 {name=l5 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 500 -200 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 560 -150 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 590 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=Mpd
+W=80
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -150 0 0 {name=l9 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 840 -200 0 0 {name=l10 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 900 -250 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 930 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -200 0 0 {name=Mpt
+W=82
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 -150 0 0 {name=l13 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l14 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1240 -250 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1270 -200 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -200 0 0 {name=Mpl
+W=20
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l17 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 1520 -200 0 0 {name=l18 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1580 -250 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1610 -200 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -200 0 0 {name=Mcr
+W=2.7
 L=0.15
 nf=1
 mult=1
@@ -79,7 +190,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 380 40 0 0 {name=Mr
+C {devices/lab_pin.sym} 1920 -250 0 0 {name=l21 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 1860 -200 0 0 {name=l22 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1920 -150 0 0 {name=l23 sig_type=std_logic lab=rmid}
+C {devices/lab_pin.sym} 1950 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=Mr
 W=10
 L=0.5
 nf=1
@@ -93,55 +208,84 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -70 2 1 {name=F1
-L=36
+C {devices/lab_pin.sym} 220 50 0 0 {name=l25 sig_type=std_logic lab=rmid}
+C {devices/lab_pin.sym} 160 100 0 0 {name=l26 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 250 100 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 100 0 0 {name=Rladder
+L=15.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 -150 2 1 {name=F2
-L=105
+C {devices/lab_pin.sym} 540 50 0 0 {name=l29 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 540 150 0 0 {name=l30 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 500 100 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=Mcd
+W=0.52
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 50 0 0 {name=l32 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 840 100 0 0 {name=l33 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 900 150 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 930 100 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 100 0 0 {name=F1
+L=48
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1080 -270 2 1 {name=F3
+C {devices/lab_pin.sym} 1220 50 0 0 {name=l36 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l37 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 50 0 0 {name=l39 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1560 150 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 100 0 0 {name=F2
 L=120
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1320 -270 2 1 {name=F4
-L=120
+C {devices/lab_pin.sym} 1900 50 0 0 {name=l41 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1900 150 0 0 {name=l42 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 1860 100 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 350 0 0 {name=l44 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 200 450 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 400 0 0 {name=F3
+L=150
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 20 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -60 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -180 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -180 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -240 0 0 {name=p1 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 -150 0 0 {name=p2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 300 -120 0 0 {name=p3 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 430 -60 0 1 {name=p4 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 0 0 1 {name=p5 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 340 40 0 0 {name=p6 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 500 -100 0 1 {name=p28 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 430 40 0 1 {name=p7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 100 0 0 {name=p8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 -70 0 0 {name=p9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 -20 0 0 {name=p10 sig_type=std_logic lab=vtail}
-C {devices/lab_pin.sym} 600 70 0 0 {name=p11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -150 0 0 {name=p12 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 840 -100 0 0 {name=p13 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 840 -10 0 0 {name=p14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 -270 0 0 {name=p15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1080 -220 0 0 {name=p16 sig_type=std_logic lab=vquad}
-C {devices/lab_pin.sym} 1080 -130 0 0 {name=p17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 -270 0 0 {name=p18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1320 -220 0 0 {name=p19 sig_type=std_logic lab=vbuf}
-C {devices/lab_pin.sym} 1320 -130 0 0 {name=p20 sig_type=std_logic lab=vss}
-C {devices/ipin.sym} 300 -340 0 0 {name=p21 lab=ibias}
-C {devices/opin.sym} 1520 -300 0 0 {name=p22 lab=vtail}
-C {devices/opin.sym} 1520 -260 0 0 {name=p23 lab=vcasc}
-C {devices/opin.sym} 1520 -220 0 0 {name=p24 lab=vquad}
-C {devices/opin.sym} 1520 -180 0 0 {name=p25 lab=vbuf}
-C {devices/iopin.sym} 1520 -140 0 0 {name=p26 lab=vdd}
-C {devices/iopin.sym} 1520 -100 0 0 {name=p27 lab=vss}
+C {devices/lab_pin.sym} 540 350 0 0 {name=l46 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 540 450 0 0 {name=l47 sig_type=std_logic lab=vquad}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 400 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 350 0 0 {name=l49 sig_type=std_logic lab=vquad}
+C {devices/lab_pin.sym} 880 450 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 400 0 0 {name=F4
+L=150
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1220 350 0 0 {name=l51 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 1220 450 0 0 {name=l52 sig_type=std_logic lab=vbuf}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 400 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 350 0 0 {name=l54 sig_type=std_logic lab=vbuf}
+C {devices/lab_pin.sym} 1560 450 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} 120 -440 0 0 {name=p1 lab=ibias}
+C {devices/opin.sym} 120 -410 0 0 {name=p2 lab=vtail}
+C {devices/opin.sym} 120 -380 0 0 {name=p3 lab=vcasc}
+C {devices/opin.sym} 120 -350 0 0 {name=p4 lab=vquad}
+C {devices/opin.sym} 120 -320 0 0 {name=p5 lab=vbuf}
+C {devices/iopin.sym} 120 -290 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} 120 -260 0 0 {name=p7 lab=vss}

@@ -5,121 +5,86 @@ V {}
 S {}
 E {}
 T {CML buffer} 60 -500 0 0 0.5 0.5 {}
-T {10x10 um (about 0.2 pF) coupling,
-well above the pair gate load} 100 -220 0 0 0.2 0.2 {}
-T {same as CP} 1200 -190 0 0 0.2 0.2 {}
-T {L 20 um (about 23k): far above
-the coupling MIM reactance} 80 150 0 0 0.2 0.2 {}
-T {same as RP} 1200 150 0 0 0.2 0.2 {}
-T {W 20 um switches the 2 mA tail} 470 40 0 0 0.2 0.2 {}
-T {same as M1} 880 40 0 0 0.2 0.2 {}
-T {5p73, L 2.3 um (about 200 ohm): about 400 mV
-peak differential into the mixer quad} 860 -250 0 0 0.2 0.2 {}
-T {same as RL1} 440 -170 0 0 0.2 0.2 {}
-T {W 40 um: 20x the bias cascode Mcr} 820 150 0 0 0.2 0.2 {}
-T {tail, 2 x W 100 L 0.5: 20x
-the reference, 2 mA} 560 410 0 0 0.2 0.2 {}
-T {tail, same as MT1} 800 410 0 0 0.2 0.2 {}
-N 160 -140 240 -140 {lab=in_p}
-N 240 -140 240 -110 {lab=in_p}
-N 240 -50 240 0 {lab=gp}
-N 240 0 540 0 {lab=gp}
-N 240 0 240 30 {lab=gp}
-N 240 90 240 120 {lab=vbuf}
-N 1260 -140 1180 -140 {lab=in_n}
-N 1180 -140 1180 -110 {lab=in_n}
-N 1180 -50 1180 0 {lab=gn}
-N 1180 0 880 0 {lab=gn}
-N 1180 0 1180 30 {lab=gn}
-N 1180 90 1180 120 {lab=vbuf}
-N 580 -180 710 -180 {lab=vdd}
-N 710 -180 840 -180 {lab=vdd}
-N 710 -180 710 -210 {lab=vdd}
-N 580 -180 580 -150 {lab=vdd}
-N 840 -180 840 -150 {lab=vdd}
-N 580 -90 580 -60 {lab=out_n}
-N 580 -60 580 -30 {lab=out_n}
-N 580 -60 440 -60 {lab=out_n}
-N 840 -90 840 -60 {lab=out_p}
-N 840 -60 840 -30 {lab=out_p}
-N 840 -60 1000 -60 {lab=out_p}
-N 580 0 610 0 {lab=vss}
-N 840 0 810 0 {lab=vss}
-N 580 30 580 80 {lab=src}
-N 840 30 840 80 {lab=src}
-N 580 80 710 80 {lab=src}
-N 710 80 840 80 {lab=src}
-N 710 80 710 110 {lab=src}
-N 710 110 710 130 {lab=src}
-N 670 160 650 160 {lab=vcasc}
-N 710 160 740 160 {lab=vss}
-N 710 190 710 220 {lab=mid}
-N 710 220 710 240 {lab=mid}
-N 610 240 710 240 {lab=mid}
-N 710 240 830 240 {lab=mid}
-N 610 240 610 290 {lab=mid}
-N 830 240 830 290 {lab=mid}
-N 570 320 550 320 {lab=vtail}
-N 790 320 770 320 {lab=vtail}
-N 610 320 640 320 {lab=vss}
-N 830 320 860 320 {lab=vss}
-N 610 350 610 380 {lab=vss}
-N 830 350 830 380 {lab=vss}
-N 610 380 830 380 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -80 0 0 {name=CP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -80 0 0 {name=CN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 240 60 2 1 {name=RP
+T {14x14 um: keeps most of
+the tank swing on the gate} 260 -160 0 0 0.2 0.2 {}
+T {same as CP} 600 -160 0 0 0.2 0.2 {}
+T {L 20 um, far above the
+coupling MIM reactance} 940 -160 0 0 0.2 0.2 {}
+T {same as RP} 1280 -160 0 0 0.2 0.2 {}
+T {W 40 um: switches the whole
+tail at 0.45 V of tank swing,
+with half the tank load of W 80} 1620 -160 0 0 0.2 0.2 {}
+T {same as M1} 1960 -160 0 0 0.2 0.2 {}
+T {L 2.3 um, about 200 ohm:
+0.4 V peak differential} 260 140 0 0 0.2 0.2 {}
+T {same as RL1} 600 140 0 0 0.2 0.2 {}
+T {W 54 um: the current density
+of the divider cascode} 940 140 0 0 0.2 0.2 {}
+T {2 x W 100 L 0.5: ten times
+the Mr finger, 2 mA} 1280 140 0 0 0.2 0.2 {}
+T {same as MT1} 1620 140 0 0 0.2 0.2 {}
+N 200 -230 200 -250 {lab=in_p}
+N 200 -170 200 -150 {lab=gp}
+N 540 -230 540 -250 {lab=in_n}
+N 540 -170 540 -150 {lab=gn}
+N 880 -230 880 -250 {lab=vbuf}
+N 880 -170 880 -150 {lab=gp}
+N 860 -200 840 -200 {lab=vss}
+N 1220 -230 1220 -250 {lab=vbuf}
+N 1220 -170 1220 -150 {lab=gn}
+N 1200 -200 1180 -200 {lab=vss}
+N 1580 -230 1580 -250 {lab=out_n}
+N 1540 -200 1520 -200 {lab=gp}
+N 1580 -170 1580 -150 {lab=src}
+N 1580 -200 1610 -200 {lab=vss}
+N 1920 -230 1920 -250 {lab=out_p}
+N 1880 -200 1860 -200 {lab=gn}
+N 1920 -170 1920 -150 {lab=src}
+N 1920 -200 1950 -200 {lab=vss}
+N 200 70 200 50 {lab=vdd}
+N 200 130 200 150 {lab=out_n}
+N 180 100 160 100 {lab=vss}
+N 540 70 540 50 {lab=vdd}
+N 540 130 540 150 {lab=out_p}
+N 520 100 500 100 {lab=vss}
+N 900 70 900 50 {lab=src}
+N 860 100 840 100 {lab=vcasc}
+N 900 130 900 150 {lab=mid}
+N 900 100 930 100 {lab=vss}
+N 1240 70 1240 50 {lab=mid}
+N 1200 100 1180 100 {lab=vtail}
+N 1240 130 1240 150 {lab=vss}
+N 1240 100 1270 100 {lab=vss}
+N 1580 70 1580 50 {lab=mid}
+N 1540 100 1520 100 {lab=vtail}
+N 1580 130 1580 150 {lab=vss}
+N 1580 100 1610 100 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=CP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -250 0 0 {name=l1 sig_type=std_logic lab=in_p}
+C {devices/lab_pin.sym} 200 -150 0 0 {name=l2 sig_type=std_logic lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -200 0 0 {name=CN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -250 0 0 {name=l3 sig_type=std_logic lab=in_n}
+C {devices/lab_pin.sym} 540 -150 0 0 {name=l4 sig_type=std_logic lab=gn}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 -200 0 0 {name=RP
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1180 60 2 1 {name=RN
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l5 sig_type=std_logic lab=vbuf}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=l6 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 840 -200 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 -200 0 0 {name=RN
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=M1
-W=20
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 1 {name=M2
-W=20
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/res_high_po_5p73.sym} 840 -120 2 1 {name=RL1
-L=2.3
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} 580 -120 2 1 {name=RL2
-L=2.3
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 690 160 0 0 {name=MC
+C {devices/lab_pin.sym} 1220 -250 0 0 {name=l8 sig_type=std_logic lab=vbuf}
+C {devices/lab_pin.sym} 1220 -150 0 0 {name=l9 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 0 {name=M1
 W=40
 L=0.15
-nf=5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,7 +95,63 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 590 320 0 0 {name=MT1
+C {devices/lab_pin.sym} 1580 -250 0 0 {name=l11 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1520 -200 0 0 {name=l12 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l13 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 1610 -200 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -200 0 0 {name=M2
+W=40
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -250 0 0 {name=l15 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 1860 -200 0 0 {name=l16 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1920 -150 0 0 {name=l17 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 1950 -200 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 200 100 0 0 {name=RL1
+L=2.3
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 50 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 150 0 0 {name=l20 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 160 100 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 540 100 0 0 {name=RL2
+L=2.3
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 540 50 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 150 0 0 {name=l23 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 500 100 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MC
+W=54
+L=0.15
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 50 0 0 {name=l25 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 840 100 0 0 {name=l26 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 900 150 0 0 {name=l27 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 930 100 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 100 0 0 {name=MT1
 W=100
 L=0.5
 nf=10
@@ -144,7 +165,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 810 320 0 0 {name=MT2
+C {devices/lab_pin.sym} 1240 50 0 0 {name=l29 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l30 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1240 150 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1270 100 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 100 0 0 {name=MT2
 W=100
 L=0.5
 nf=10
@@ -158,32 +183,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 0 0 0 {name=p1 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 240 120 0 0 {name=p2 sig_type=std_logic lab=vbuf}
-C {devices/lab_pin.sym} 220 60 0 0 {name=p3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 0 0 1 {name=p4 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1180 120 0 1 {name=p5 sig_type=std_logic lab=vbuf}
-C {devices/lab_pin.sym} 1160 60 0 0 {name=p6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 710 -210 0 1 {name=p7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 560 -120 0 0 {name=p8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -120 0 0 {name=p9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 610 0 0 1 {name=p10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 810 0 0 0 {name=p11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 710 110 0 1 {name=p12 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 650 160 0 0 {name=p13 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 740 160 0 1 {name=p14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 710 220 0 1 {name=p15 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 550 320 0 0 {name=p16 sig_type=std_logic lab=vtail}
-C {devices/lab_pin.sym} 770 320 0 0 {name=p17 sig_type=std_logic lab=vtail}
-C {devices/lab_pin.sym} 640 320 0 1 {name=p18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 320 0 1 {name=p19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 830 380 0 1 {name=p20 sig_type=std_logic lab=vss}
-C {devices/ipin.sym} 160 -140 0 0 {name=p21 lab=in_p}
-C {devices/ipin.sym} 1260 -140 0 1 {name=p22 lab=in_n}
-C {devices/opin.sym} 1000 -60 0 0 {name=p23 lab=out_p}
-C {devices/opin.sym} 440 -60 0 1 {name=p24 lab=out_n}
-C {devices/ipin.sym} 120 -420 0 0 {name=p25 lab=vbuf}
-C {devices/ipin.sym} 120 -390 0 0 {name=p26 lab=vtail}
-C {devices/ipin.sym} 120 -360 0 0 {name=p27 lab=vcasc}
-C {devices/iopin.sym} 120 -330 0 1 {name=p28 lab=vdd}
-C {devices/iopin.sym} 120 -300 0 1 {name=p29 lab=vss}
+C {devices/lab_pin.sym} 1580 50 0 0 {name=l33 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1520 100 0 0 {name=l34 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1610 100 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} 120 -440 0 0 {name=p1 lab=in_p}
+C {devices/ipin.sym} 120 -410 0 0 {name=p2 lab=in_n}
+C {devices/opin.sym} 120 -380 0 0 {name=p3 lab=out_p}
+C {devices/opin.sym} 120 -350 0 0 {name=p4 lab=out_n}
+C {devices/ipin.sym} 120 -320 0 0 {name=p5 lab=vbuf}
+C {devices/ipin.sym} 120 -290 0 0 {name=p6 lab=vtail}
+C {devices/ipin.sym} 120 -260 0 0 {name=p7 lab=vcasc}
+C {devices/iopin.sym} 120 -230 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} 120 -200 0 0 {name=p9 lab=vss}

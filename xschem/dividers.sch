@@ -7,8 +7,6 @@ E {}
 T {Quadrature divider pair} 60 -640 0 0 0.5 0.5 {}
 T {I core} 720 -140 0 0 0.2 0.2 {}
 T {Q core, carrier polarity swapped} 720 340 0 0 0.2 0.2 {}
-T {wire estimate, removed once drawn} 360 540 0 0 0.2 0.2 {}
-T {wire estimate, removed once drawn} 360 660 0 0 0.2 0.2 {}
 N 700 -280 780 -280 {lab=ti_p}
 N 700 -240 780 -240 {lab=ti_n}
 N 700 200 780 200 {lab=tq_p}
@@ -41,20 +39,8 @@ N 500 300 460 300 {lab=fine_q1}
 N 500 320 460 320 {lab=fine_q2}
 N 500 340 460 340 {lab=fine_q3}
 N 500 360 460 360 {lab=fine_q4}
-N 100 520 260 520 {lab=carrier_p}
-N 100 640 260 640 {lab=carrier_n}
 C {ilfd.sym} 600 -260 0 0 {name=xi}
 C {ilfd.sym} 600 220 0 0 {name=xq}
-C {devices/capa.sym} 260 550 0 0 {name=cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 260 670 0 0 {name=cw2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 -440 0 1 {name=p1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -60 0 1 {name=p2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 40 0 1 {name=p3 sig_type=std_logic lab=vdd}
@@ -83,8 +69,6 @@ C {devices/lab_pin.sym} 460 300 0 0 {name=p25 sig_type=std_logic lab=fine_q1}
 C {devices/lab_pin.sym} 460 320 0 0 {name=p26 sig_type=std_logic lab=fine_q2}
 C {devices/lab_pin.sym} 460 340 0 0 {name=p27 sig_type=std_logic lab=fine_q3}
 C {devices/lab_pin.sym} 460 360 0 0 {name=p28 sig_type=std_logic lab=fine_q4}
-C {devices/lab_pin.sym} 260 580 0 1 {name=p29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 700 0 1 {name=p30 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} 780 -280 0 0 {name=p31 lab=ti_p}
 C {devices/iopin.sym} 780 -240 0 0 {name=p32 lab=ti_n}
 C {devices/iopin.sym} 780 200 0 0 {name=p33 lab=tq_p}

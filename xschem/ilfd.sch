@@ -9,7 +9,9 @@ T {W 40 um: about 3x the loop gain
 needed with 1.5 mA average} 380 -340 0 0 0.2 0.2 {}
 T {same as M1} 1040 -330 0 0 0.2 0.2 {}
 T {quad, 4 x W 15 um: switches the whole
-3 mA tail with the 0.6 V differential carrier} 480 110 0 0 0.2 0.2 {}
+3 mA tail with the 0.6 V differential carrier.
+Q3 and Q4 dump into sd, which the replica holds
+at the potential of s, so switching alone sets the split} 480 110 0 0 0.2 0.2 {}
 T {quad, same as Q1} 720 -60 0 0 0.2 0.2 {}
 T {quad, same as Q1} 860 -60 0 0 0.2 0.2 {}
 T {quad, same as Q1} 1080 -60 0 0 0.2 0.2 {}
@@ -19,16 +21,16 @@ T {same as CP} 1380 -180 0 0 0.2 0.2 {}
 T {L 20 um (about 23k): far above
 the coupling MIM reactance} 140 160 0 0 0.2 0.2 {}
 T {same as RP} 1380 150 0 0 0.2 0.2 {}
-T {W 60 um saturates with 0.2 V} 960 210 0 0 0.2 0.2 {}
+T {W 80 um: vdsat near 0.16 V at 3 mA, ss hot} 960 210 0 0 0.2 0.2 {}
 T {tail, 3 x W 100 L 0.5: 30x the
 100 uA reference, 3 mA} 560 470 0 0 0.2 0.2 {}
 T {tail, same as MT1} 800 470 0 0 0.2 0.2 {}
 T {tail, same as MT1} 1020 470 0 0 0.2 0.2 {}
-T {2 x 12.15x12.15 um anti-parallel: set the band-0
+T {2 x 10.8x10.8 um anti-parallel: set the band-0
 frequency, keep the plates symmetric} 1040 -600 0 0 0.2 0.2 {}
 T {anti-parallel with CF1} 1300 -560 0 0 0.2 0.2 {}
-T {2-bit band bank, 3.6% steps} 1620 -110 0 0 0.2 0.2 {}
-T {5-bit fine bank, about 4.5% range} 1620 200 0 0 0.2 0.2 {}
+T {2-bit band bank, steps near 4.3%, 4.3% and 3.6%} 1620 -110 0 0 0.2 0.2 {}
+T {5-bit fine bank, range about 3.4% at tt} 1620 200 0 0 0.2 0.2 {}
 N 700 -290 700 -520 {lab=tank_p}
 N 700 -520 1100 -520 {lab=tank_p}
 N 1100 -520 1380 -520 {lab=tank_p}
@@ -57,11 +59,11 @@ N 480 -30 480 -80 {lab=s}
 N 700 -30 700 -80 {lab=s}
 N 480 -80 590 -80 {lab=s}
 N 590 -80 700 -80 {lab=s}
-N 960 -30 960 -80 {lab=vdd}
-N 1180 -30 1180 -80 {lab=vdd}
-N 960 -80 1070 -80 {lab=vdd}
-N 1070 -80 1180 -80 {lab=vdd}
-N 1070 -80 1070 -110 {lab=vdd}
+N 960 -30 960 -80 {lab=sd}
+N 1180 -30 1180 -80 {lab=sd}
+N 960 -80 1070 -80 {lab=sd}
+N 1070 -80 1180 -80 {lab=sd}
+N 1070 -80 1070 -110 {lab=sd}
 N 320 0 440 0 {lab=gp}
 N 660 0 640 0 {lab=gp}
 N 1000 0 1020 0 {lab=gn}
@@ -220,7 +222,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 810 220 0 0 {name=MC
-W=60
+W=80
 L=0.15
 nf=8
 mult=1
@@ -275,8 +277,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -460 0 0 {name=CF1 model=cap_mim_m3_1 W=12.15 L=12.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -460 2 0 {name=CF2 model=cap_mim_m3_1 W=12.15 L=12.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -460 0 0 {name=CF1 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -460 2 0 {name=CF2 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
 C {band_bank.sym} 1700 -220 0 0 {name=xband}
 C {fine_bank.sym} 1700 60 0 0 {name=xfine}
 C {devices/lab_pin.sym} 640 -260 0 0 {name=p1 sig_type=std_logic lab=tank_n}
@@ -284,7 +286,7 @@ C {devices/lab_pin.sym} 1020 -260 0 1 {name=p2 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 730 -260 0 1 {name=p3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 930 -260 0 0 {name=p4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 830 -150 0 1 {name=p5 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 1070 -110 0 1 {name=p6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1070 -110 0 1 {name=p6 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 320 0 0 0 {name=p7 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 640 0 0 0 {name=p8 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=p9 sig_type=std_logic lab=gn}
@@ -337,3 +339,41 @@ C {devices/ipin.sym} 120 -320 0 0 {name=p55 lab=fine2}
 C {devices/ipin.sym} 120 -290 0 0 {name=p56 lab=fine3}
 C {devices/ipin.sym} 120 -260 0 0 {name=p57 lab=fine4}
 C {devices/iopin.sym} 120 -230 0 1 {name=p58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -260 0 0 {name=MR1
+W=40
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -260 0 0 {name=MR2
+W=40
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -290 0 1 {name=p59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -260 0 0 {name=p60 sig_type=std_logic lab=tank_n}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=p61 sig_type=std_logic lab=sd}
+C {devices/lab_pin.sym} 1520 -260 0 1 {name=p62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 -290 0 1 {name=p63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 -260 0 0 {name=p64 sig_type=std_logic lab=tank_p}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=p65 sig_type=std_logic lab=sd}
+C {devices/lab_pin.sym} 1720 -260 0 1 {name=p66 sig_type=std_logic lab=vss}
+T {replica of M1 and M2 with drains on the centre tap:
+its gates follow the tank, so sd follows s at DC and on average} 1480 -350 0 0 0.2 0.2 {}

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+# Tail device probes from the simulated netlist
+
+import os
+import re
+import sys
+
+KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
+TAIL_GATES = ("xdut_vtail", "xdut_vcasc")
+CORES = ("xi", "xq")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """Lines with continuations joined, comments and blanks dropped, lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    # Blank out quoted and braced parameter expressions, which may hold spaces
+    lines = [re.sub(r"'[^']*'|\{[^}]*\}", "0", line) for line in lines]
+    return [line.lower().split() for line in lines]
+
+
+def read_subcircuits(texts):
+    """Every .subckt body as (ports, instance lines), and the lines outside them."""
+    subcircuits = {}
+    top = []
+    current = None
+    for text in texts:
+        for words in logical_lines(text):
+            if words[0] == ".subckt":
+                if current is not None:
+                    raise NetlistError(f"subcircuit {current[0]} has no .ends")
+                ports = [word for word in words[2:] if "=" not in word]
+                current = (words[1], ports, [])
+            elif words[0] == ".ends":
+                if current is None:
+                    raise NetlistError(".ends without .subckt")
+                subcircuits[current[0]] = (current[1], current[2])
+                current = None
+            elif words[0].startswith("x"):
+                (current[2] if current else top).append(words)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def instance_parts(words):
+    """Split an instance line into name, nets and subcircuit name."""
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) < 2:
+        raise NetlistError(f"instance {words[0]} has no subcircuit")
+    return words[0], positional[:-1], positional[-1]
+
+
+def flatten(subcircuits, name, path, nets, devices):
+    """Collect every kit MOS under one instance with its full ngspice name and nets."""
+    ports, body = subcircuits[name]
+    if len(ports) != len(nets):
+        raise NetlistError(f"{path} has {len(nets)} nets for the {len(ports)} ports of {name}")
+    mapping = dict(zip(ports, nets))
+
+    for words in body:
+        instance, local, model = instance_parts(words)
+        outer = [mapping.get(net, f"{path}_{net}") for net in local]
+        if KIT_MOS.match(model):
+            if len(outer) != 4:
+                raise NetlistError(f"{path}.{instance} has {len(outer)} terminals")
+            devices.append((f"m.{path}.{instance}.m{model}", *outer))
+        elif model in subcircuits:
+            flatten(subcircuits, model, f"{path}.{instance}", outer, devices)
+        elif not model.startswith("sky130_fd_pr__"):
+            raise NetlistError(f"{path}.{instance} uses {model}, which no netlist defines")
+
+
+def normal(net):
+    """One spelling for a net in a hierarchical and in a flat netlist."""
+    return net.replace(".", "_")
+
+
+def read_devices(folder):
+    texts = []
+    for name in ("run.sp", "cells.spice"):
+        path = os.path.join(folder, name)
+        try:
+            with open(path, encoding="ascii") as handle:
+                texts.append(handle.read())
+        except (OSError, UnicodeDecodeError) as error:
+            raise NetlistError(f"cannot read {path}: {error}") from None
+    subcircuits, top = read_subcircuits(texts)
+
+    # Start at the device under test
+    duts = [words for words in top if words[0] == "xdut"]
+    if len(duts) != 1:
+        raise NetlistError("the deck has no single instance xdut")
+    _, nets, model = instance_parts(duts[0])
+    if model not in subcircuits:
+        raise NetlistError(f"xdut uses {model}, which no netlist defines")
+
+    devices = []
+    flatten(subcircuits, model, "xdut", [f"top_{net}" for net in nets], devices)
+    return [(name, *(normal(net) for net in terminals)) for name, *terminals in devices]
+
+
+def roles(devices):
+    """Tail devices of the dividers and buffers, and each core's tail mirror devices."""
+    tail = [device for device in devices
+            if device[2] in TAIL_GATES and not device[0].startswith("m.xdut.xbias.")]
+    if not tail:
+        raise NetlistError("no device has its gate on vtail or vcasc")
+
+    mirrors = {}
+    for core in CORES:
+        drain = f"xdut_xdividers_{core}_mid"
+        mirrors[core] = [device[0] for device in tail if device[1] == drain and device[2] == "xdut_vtail"]
+        if not mirrors[core]:
+            raise NetlistError(f"core {core} has no tail mirror device draining into {drain}")
+    return tail, mirrors
+
+
+def write_script(folder, tail, mirrors):
+    """Control script that prints the least tail margin and keeps each core's tail current."""
+    lines = ["*ng_script", ".control", f"let tail_margins = vector({len(tail)})"]
+    for index, (name, *_) in enumerate(tail):
+        lines.append(f"let tail_margins[{index}] = @{name}[vds] - @{name}[vdsat]")
+    lines += ["let tail_margin_mv = 1000*vecmin(tail_margins)",
+              'echo "tail_margin_mv = $&tail_margin_mv"']
+
+    # Keep each tail current in a variable, because vectors stay behind in the op plot
+    for core, names in mirrors.items():
+        total = " + ".join(f"@{name}[id]" for name in names)
+        lines += [f"let tail_{core}_ma = 1000*({total})",
+                  f'echo "tail_{core}_ma = $&tail_{core}_ma"',
+                  f"set tail_{core}_ma = $&tail_{core}_ma"]
+    lines.append(".endc")
+    with open(os.path.join(folder, "tail_probe.ctl"), "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "."
+    try:
+        devices = read_devices(folder)
+        tail, mirrors = roles(devices)
+        write_script(folder, tail, mirrors)
+    except NetlistError as error:
+        print(f"devices: {error}", file=sys.stderr)
+        return 1
+    print(f"devices: {len(devices)} MOS, {len(tail)} tail devices, "
+          + ", ".join(f"{core} mirror {len(names)}" for core, names in mirrors.items()), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
