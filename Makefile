@@ -37,7 +37,7 @@ build/layout/dividers.gds: layout/dividers.tcl
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Whole circuit at 4.88 GHz at the typical corner, with a plot of the outputs
-lo: deps netlists
+lo: deps netlists layout
 	signoff sim signoff/ditphase.toml quadrature --corner tt_27C_1v80 --samples 0 --out build/lo
 	@grep -E '^(band|band_offset_pct|op_supply_ma) =' build/lo/spec/quadrature/tt_27C_1v80/run.log
 	@$(PYTHON) benches/post/quadrature.py build/lo/spec/quadrature/tt_27C_1v80 2>/dev/null

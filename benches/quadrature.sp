@@ -10,22 +10,14 @@
 * measured run, carrier on
 save v(src_p) v(src_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vvdd)
 save v(xdut.ti_p) v(xdut.ti_n) v(xdut.tq_p) v(xdut.tq_n)
+* quad drain nodes as the schematic and the extracted netlist name them; the absent ones are ignored
 save v(xdut.xdividers.xi.s) v(xdut.xdividers.xi.sd) v(xdut.xdividers.xq.s) v(xdut.xdividers.xq.sd)
+save v(xdut.xdividers.xi_s) v(xdut.xdividers.xi_sd) v(xdut.xdividers.xq_s) v(xdut.xdividers.xq_sd)
 save i(v.xdut.xcoil_i.vtap) i(v.xdut.xcoil_q.vtap)
 tran 5p 50n
 
 * quad drain potentials, pair side against dump side, over the last 20 ns
-let drain_i = v(xdut.xdividers.xi.s) - v(xdut.xdividers.xi.sd)
-let drain_q = v(xdut.xdividers.xq.s) - v(xdut.xdividers.xq.sd)
-let drain_i_avg = 1
-let drain_q_avg = 1
-meas tran drain_i_avg avg drain_i from=30n to=50n
-meas tran drain_q_avg avg drain_q from=30n to=50n
-let quad_drain_offset_mv = 1000*abs(drain_i_avg)
-if abs(drain_q_avg) gt abs(drain_i_avg)
-  let quad_drain_offset_mv = 1000*abs(drain_q_avg)
-end
-echo "quad_drain_offset_mv = $&quad_drain_offset_mv"
+source quad_probe.ctl
 
 * DC share of each tail that reaches the cross pair, through its coil's centre tap
 let pair_i_avg = -1
@@ -65,6 +57,6 @@ let supply = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata quadrature.dat carrier lo_i lo_q supply
+wrdata quadrature.dat carrier lo_i lo_q supply tank_i tank_q
 .endc
 .end

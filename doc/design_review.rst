@@ -119,3 +119,134 @@ first-cut runs on the schematic.
      - Row ``swing_balance``, and the unequal-amplitude cases of
        ``tests/test_post.py``.
      - fixed, row met at every corner
+
+Review of the second cut
+------------------------
+
+The first whole circuit was then read device by device and run at the
+corners and seven crossings (D1 to D6). The changes made for it (band plan,
+drawable fine unit, dump node, headroom, bias pin, limiting buffer) were
+written up as one change and handed to a reviewer who had only that text
+and the specification, and who worked cases by hand from the kit's model
+files and with small ngspice decks of its own (V1 to V7). The status column
+gives the figures of the sign-off run on the extracted dividers, unless it
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - ff_85C_1v89, 4.80 GHz, pair (0, 31): the band sits +2.57% off and fine
+       code 0 adds 2.2%, so the I divider runs near its lock edge. Swings
+       303 and 370 mV, 1.73 dB against 1 dB.
+     - blocker
+     - Band steps of 4.3%, 4.3% and 3.6%, a fine range of about 3.4% at tt
+       (2.7% at ff, 4.0% at ss) and a buffer sized to limit.
+     - Own rows ``tuning_edge_swing``, ``tuning_edge_balance`` and
+       ``tuning_edge_locked`` (the tuning pairs at 4.80 and 4.96 GHz).
+     - STATUS_D1
+   * - D2
+     - ss_m40C_1v71, 4.96 GHz: 30 fF more on each tank node unlocks the
+       pair (0, 31).
+     - major
+     - Bands centred on the schematic with a 30 fF allowance per tank node,
+       then centred again from the extracted netlist.
+     - Every row, simulated on the extracted dividers. The README records
+       the tank capacitance that extraction adds.
+     - STATUS_D2
+   * - D3
+     - The 1.6 um fine MIM is below the 2 um minimum of the kit's Magic
+       generator.
+     - major
+     - Fine unit of three drawable MIMs: 2.1 um squares from each tank node
+       and a 2 um square across the switch, so the step is a MIM ratio. The
+       units of a bit share one switch of 2 um per unit.
+     - DRC and LVS of ``signoff/dividers.toml``.
+     - STATUS_D3
+   * - D4
+     - ss_m40C_1v71: the quad's pair side at Vds 0.34 V and its dump side at
+       1.29 V, so 40% of the tail reached the pair. At ff_85C_1v89 the tail
+       mirror sat in triode.
+     - major
+     - The dump side drains into ``sd``, held by a replica of the cross
+       pair whose gates follow the tank. Cascode bias from its own
+       low-voltage branch.
+     - Own rows ``pair_share`` (45 to 55%), ``quad_drain_offset`` (at most
+       50 mV) and ``tail_margin`` (at least 50 mV over vdsat).
+     - STATUS_D4
+   * - D5
+     - The tail-gate filter corner measured 1.09 MHz, against a stated
+       0.65 MHz and the plan's 1 MHz.
+     - minor
+     - Filters sized from an AC run with every gate they feed.
+     - The ``filters`` bench and own rows ``filter_corner`` (at most 1 MHz)
+       and ``filter_loss`` (at least 30 dB at 40 MHz).
+     - STATUS_D5
+   * - D6
+     - ss_m40C_1v71: the ibias pin 0.27 V below vdd, so the receiver's
+       pfet_01v8 mirror delivers about 95 uA.
+     - minor
+     - ibias sinks into a diode-connected nfet_01v8 of W/L 8. Every bench
+       feeds it from a pfet_01v8 mirror on vdd.
+     - Own row ``ibias_headroom`` (at least 0.4 V).
+     - STATUS_D6
+   * - V1
+     - Two binary band bits cannot hold a 2.05% residual over the measured
+       13.6% ff to ss spread: the least residual is about 2.11%.
+     - major
+     - Residual budgeted at 2.15%. Steps of 4.3%, 4.3% and 3.6% span 12.8%.
+     - Band table per corner in the README, and the edge-channel rows of D1.
+     - STATUS_V1
+   * - V2
+     - Near lock the tank capacitance is pinned by the coil, so the fine
+       range follows the MIM corner: ss_high over ff_low is 1.46, while a
+       3.6 to 4.5% window allows 1.25.
+     - major
+     - The fine range is set at tt and follows the MIM spread to the other
+       corners.
+     - Fine range per corner in the README (``make lockrange``).
+     - STATUS_V2
+   * - V3
+     - With a 2.2 or 2.3 um unit, residual plus half the fine range exceeds
+       the 4.3% that a 5% lock range leaves at ss_high.
+     - major
+     - 2.1 um unit: 3.4% at tt, 4.0% at ss, 2.7% at ff.
+     - Rows ``tuning_low`` and ``tuning_high`` at ff, where the range is
+       smallest, and the edge-channel rows of D1.
+     - STATUS_V3
+   * - V4
+     - The replica tracks ``s`` on average only (``sd - s`` swings -0.23 to
+       +0.32 V at ss), and adds about 44 fF of MOS capacitance per tank
+       node.
+     - minor
+     - The replica stays. Its capacitance is inside the band centring and
+       the corner spread.
+     - Own rows ``pair_share`` and ``quad_drain_offset``.
+     - STATUS_V4
+   * - V5
+     - The fine bank's loss depends on the code: 163 uS at code 31, so the
+       two tanks' swings differ by up to 1.6 dB at (0, 31).
+     - minor
+     - Switches of 2 um per unit instead of 1 um.
+     - Rows ``swing_balance`` and ``tuning_edge_balance``.
+     - STATUS_V5
+   * - V6
+     - ss at 85 C and 1.71 V: about 16 mV of window left for the quad with
+       small tail devices.
+     - minor
+     - Tail mirror 3 x W 100 at L 0.5 and cascode W 80 for 3 mA.
+     - Own row ``tail_margin``, and the crossings run.
+     - STATUS_V6
+   * - V7
+     - A vcasc stack hung on the ibias pin needs 1.84 V at ss.
+     - minor
+     - The vcasc branch is fed from a pfet_01v8 mirror on vdd.
+     - Own row ``ibias_headroom``.
+     - STATUS_V7

@@ -68,3 +68,80 @@ resistors (about 220 kohm), with the 1.8 pF MIM and about 4 pF of tail gates on
 ``vtail``, gave a time constant near 1.3 us. The filter resistors are now 41 to 134 kohm, for
 corners near 0.65 MHz, still far below the 40 MHz ripple. Both corners now lock
 within 1.5 us.
+
+Band steps missed the span after the first rescale
+--------------------------------------------------
+
+With the replica pair, the three-MIM fine unit and the core wiring
+allowance in place, band 0 fell from 2.570 to 2.387 GHz at tt. Shrinking the
+fixed MIMs to 10.8 um brought band 0 back to 2.586 GHz but left steps of
+4.70%, 4.73% and 3.91%, because the band units now made a larger share of
+the tank. At 4.3% a step leaves more than the 2.15% residual in its middle.
+The band units were scaled from the measured steps to 8.26 um (LSB) and
+8.26 x 8.59 um (MSB), for steps of 4.33%, 4.32% and 3.65%.
+
+Band search window too short at ss
+----------------------------------
+
+With the bands re-centred, band 3 at ss_m40C_1v71 ran at 2.14 GHz. Twelve
+periods after the first crossing then ended past the 6 ns window, the
+search stopped the run as meant, and every row at ss had no value. The
+search now times eleven periods, which fit down to 2.0 GHz.
+
+Sourced save commands emptied the save list
+-------------------------------------------
+
+Device currents of the quad were first saved by a control script written
+from the simulated netlist and read with ``source``. ngspice then saved every
+node and none of the currents, so the share measure read zero. The cross
+pair's DC current is now taken from a zero-volt sense in the coil's centre
+tap, and the tail current from the operating point.
+
+Extracted fingers named both ways round
+---------------------------------------
+
+On the first extracted netlist the probe generator found only 15 of the 30
+tail mirror fingers of each core, because Magic names the drain and source
+of a finger in either order. Fingers are now matched on either terminal, and
+their vds and id are taken by magnitude.
+
+Buffer pair loaded the tank twice as much
+-----------------------------------------
+
+A W 80 um buffer pair, sized to limit harder, gave 101 fF of input
+capacitance per side against about 50 fF before, which would have moved
+every band by about 1.5%. Its swing compressed by 0.67 to 0.95 dB from 0.45
+to 0.8 V of tank swing, much as a W 40 um pair does (0.69 to 0.89 dB), so
+the pair is W 40 um with 56 fF per side.
+
+Power-up bypass was logic in the bias block
+-------------------------------------------
+
+To bring the tails within 1% in 1.0 us, a first bias cut shorted the filter
+resistors through nfet switches released by an RC timer and an inverter.
+That is logic and a start-up hazard in a block that has none, and the
+switches could not pass the vquad and vbuf levels. It was removed. The vtail
+and vcasc filter resistors were shortened instead (corners 0.5 to 0.9 MHz),
+and the tails settle within 1% at 1.26 us at tt and 1.36 us at ss.
+
+First layout: long tank buses and floating dummies
+--------------------------------------------------
+
+The first drawn core put the 31 fine units in one row, so the tank buses
+ran about 300 um per core. Extraction added 131 fF to each p node and 165 fF
+to each n node, against the 30 fF allowance, and 34 fF of p to n imbalance.
+Its dummy MIMs had both plates on one net with no DC path, so the
+operating point of every extracted run failed on a singular matrix. The
+second layout folds the banks into two-dimensional arrays beside the cross
+pair and ties every dummy plate to vss.
+
+Quad too narrow at ss and 85 C
+------------------------------
+
+The first crossings run on the schematic lost lock at ss, 85 C and 1.71 V on
+the 4.80 GHz channel: band 0 sat +2.16% off half the carrier, fine code 0
+added about 2%, and the detuned divider of each extreme pair drifted by 490
+degrees. The 4 x W 15 um quad no longer steered the whole tail with 0.3 V of
+carrier per side at hot slow transistors, so the injection ratio and the lock
+range fell. With 4 x W 24 um the same case locks, reaching 48 and 132
+degrees, and the quad's drain offset at tt falls from 38 to 4 mV.

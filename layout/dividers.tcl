@@ -2,7 +2,7 @@
 
 # Device sizes (um), the only values to edit when the target netlist changes
 set cross_w 40;      set cross_nf 4
-set quad_w 15;       set quad_nf 2
+set quad_w 24;       set quad_nf 4
 set casc_w 80;       set casc_nf 8
 set tail_w 100;      set tail_nf 10;  set tail_l 0.5
 set couple_side 16;  set bias_res_l 20
@@ -245,9 +245,10 @@ proc bank_column {kind role xc} {
         return
     }
 
-    # Top plate to p, bottom plate to d
+    # Top plate to p, bottom plate to d; the fine risers stay inside the bank
     place $cell $xc $yt
-    vline met4 $d_x 0 [expr {$yt + $l / 2.0 + 0.14}] 0.4
+    set d_bottom [expr {$kind eq "fine" && $role ne "dummy" ? $bank_h / 2.0 - 0.3 : 0}]
+    vline met4 $d_x $d_bottom [expr {$yt + $l / 2.0 + 0.14}] 0.4
     rect met4 [expr {$xc + $w / 2.0 + 0.43}] [expr {$yt - $l / 2.0 - 0.14}] $d_x [expr {$yt + $l / 2.0 + 0.14}]
     # Top plate to n, bottom plate to s
     place $cell $xc $yb h
@@ -255,7 +256,7 @@ proc bank_column {kind role xc} {
         # Cross MIM: top plate to d, bottom plate to s
         place $fine_cross_cell $xc [expr {$bank_h / 2.0}] h
         rect met4 [expr {$xc + $fine_cross / 2.0}] [expr {$bank_h / 2.0 - 0.3}] $d_x [expr {$bank_h / 2.0 + 0.3}]
-        vline met4 [expr {$xc - $w / 2.0 - 0.72}] -0.5 [expr {$bank_h / 2.0 + $fine_cross / 2.0 + 0.14}] 0.58
+        vline met4 [expr {$xc - $w / 2.0 - 0.72}] [expr {$yb - $l / 2.0 - 0.14}] [expr {$bank_h / 2.0 + $fine_cross / 2.0 + 0.14}] 0.58
     } else {
         vline met4 $s_x -1.0 [expr {$yb + $l / 2.0 + 0.14}] 0.48
     }
@@ -270,7 +271,7 @@ proc bank_column {kind role xc} {
 }
 
 foreach column $columns xc $column_x {bank_column {*}$column $xc}
-puts "dividers: [llength $columns] bank columns placed"
+puts [format "dividers: %d bank columns placed, fine bank from x = %.2f to %.2f" [llength $columns] [lindex $column_x 0] [lindex $column_x 32]]
 
 # Run the tank buses on met5 above and below the bank
 set active_x [expr {$bank_right + 9.5}]
@@ -278,7 +279,18 @@ hline met5 $bank_left [expr {$active_x + 3.8}] $top_y 2.0
 hline met5 $bank_left [expr {$active_x + 7.5}] $bottom_y 2.0
 
 # ---------------------------------------------------------------------------
-# Run the fine bit lines under the bank (d0..d4, s0..s4, vss)
+# Run the fine bit lines on met2 through the bank, the d lines between the p
+# and cross rows and the s lines between the cross and n rows, so that no
+# switch node passes under a tank bus
+set bank_names {d0 d1 d2 d3 d4 s0 s1 s2 s3 s4 vss}
+proc bank_line {name} {
+    global bank_h bank_names
+    set index [lsearch $bank_names $name]
+    if {$index < 5} {return [expr {$bank_h / 2.0 + 2.8 + 0.8 * $index}]}
+    return [expr {$bank_h / 2.0 - 2.8 - 0.8 * ($index - 5)}]
+}
+
+# Run the same lines again under the bank, where the switches and resistors tap them
 proc fine_line {name} {
     set index [lsearch {d0 d1 d2 d3 d4 s0 s1 s2 s3 s4 vss} $name]
     return [expr {-4.0 - 0.8 * $index}]
@@ -286,24 +298,33 @@ proc fine_line {name} {
 set fine_columns [lrange $column_x 0 32]
 set fine_left [expr {[lindex $fine_columns 0] - 3.5}]
 set fine_right [expr {[lindex $fine_columns end] + 3.5}]
+set turn_x [expr {$fine_left - 0.5 - 0.8 * ([llength $bank_names] - 1)}]
 foreach name {d0 d1 d2 d3 d4 s0 s1 s2 s3 s4 vss} {
-    hline met2 $fine_left $fine_right [fine_line $name] 0.4
+    hline met2 $turn_x $fine_right [fine_line $name] 0.4
 }
+
+# Drop the lines at the outer end of the bank on met3
+foreach name $bank_names {
+    set x [expr {$fine_left - 0.5 - 0.8 * [lsearch $bank_names $name]}]
+    set y [fine_line $name]
+    hline met2 $x $fine_right [bank_line $name] 0.4
+    vline met3 $x $y [bank_line $name] 0.37
+    via via2 $x $y
+    via via2 $x [bank_line $name]
+}
+
+# Tap every fine column onto its bit lines
 foreach column [lrange $columns 0 32] xc $fine_columns {
     set bit [lindex $column 1]
     set d_x [expr {$xc + $fine_side / 2.0 + 1.135}]
     set s_x [expr {$xc - $fine_side / 2.0 - 0.72}]
     if {$bit eq "dummy"} {
-        set d_y [fine_line vss]
-        set s_y $d_y
+        rect met4 $s_x [expr {[bank_line vss] - 0.3}] $d_x [expr {[bank_line vss] + 0.3}]
+        stack $s_x [bank_line vss] 2 4
     } else {
-        set d_y [fine_line d$bit]
-        set s_y [fine_line s$bit]
+        stack $d_x [bank_line d$bit] 2 4
+        stack $s_x [bank_line s$bit] 2 4
     }
-    vline met4 $d_x $d_y 0 0.4
-    vline met4 $s_x $s_y 0 0.58
-    stack $d_x $d_y 2 4
-    stack $s_x $s_y 2 4
 }
 
 # Set the supply rail along the bottom: met1 takes the guard rings, met2 joins it through via1
@@ -572,13 +593,15 @@ lassign [res_pads $bias_x $bias_y $bias_res_l 2] pads top_pad bottom_pad
 set couple_x [expr {$bias_x + $br_hw + 3.0 + $couple_side / 2.0 + 0.93}]
 set carrier_p_y [expr {$yd + $t_hh - $couple_side / 2.0 - 0.2}]
 set carrier_n_y [expr {$carrier_p_y - $couple_side - 0.4 - $row_gap - 0.4}]
-place $couple_cell $couple_x $carrier_p_y
-place $couple_cell $couple_x $carrier_n_y
-set gp_x [mim_strip $couple_x $couple_side 0]
-set gn_x [expr {$gp_x + 1.0}]
-set inner_x [expr {$gn_x + 2.0}]
+place $couple_cell $couple_x $carrier_p_y h
+place $couple_cell $couple_x $carrier_n_y h
+set gp_x [mim_strip $couple_x $couple_side 1]
+set gn_x [expr {$gp_x - 1.0}]
+set carrier_x [expr {$couple_x + $couple_side / 2.0 + 2.0}]
+set inner_x [expr {$carrier_x + 1.5}]
 
-# Run the gp and gn lines right, then down on met4 to the bottom contacts
+# Run the gp and gn lines right, then down on met4 to the bottom contacts on
+# the outer side of the coupling MIMs, clear of the carrier tracks
 hline met2 $active_x $gp_x $gp_y 0.4
 hline met2 [expr {$active_x + 3 * $b_hw}] $gn_x $gn_y 0.4
 stack $gp_x $gp_y 2 4
@@ -603,13 +626,11 @@ stack $x [expr {$bias_y - $br_hh}] 1 3
 vline met3 $x [expr {$bias_y - $br_hh}] [expr {$rail_y - 1.0}] 0.37
 via via2 $x [expr {$rail_y - 1.0}]
 
-# Run the carrier tracks on met5 from the top plates to the inner edge
-set carrier_x [expr {$couple_x - $couple_side / 2.0 - 2.0}]
-foreach y [list $carrier_p_y $carrier_n_y] {
-    rect met4 $carrier_x [expr {$y - 0.59}] [mim_plate $couple_x 0] [expr {$y + 0.59}]
-    via via4 $carrier_x $y
-    hline met5 [expr {$carrier_x - 0.8}] $inner_x $y 2.0
-}
+# Run the carrier tracks to the inner edge: inj_p on met5, inj_n on met4
+rect met4 [mim_plate $couple_x 1] [expr {$carrier_p_y - 0.59}] $carrier_x [expr {$carrier_p_y + 0.59}]
+via via4 $carrier_x $carrier_p_y
+hline met5 [expr {$carrier_x - 0.8}] $inner_x $carrier_p_y 1.6
+hline met4 [mim_plate $couple_x 1] $inner_x $carrier_n_y 1.18
 
 # Run the supply rail and the control lines to the inner edge
 rect met1 $bank_left [expr {$rail_y - 1.5}] $inner_x [expr {$rail_y + 0.115}]
@@ -626,6 +647,7 @@ cellname create dividers
 load dividers
 box values 0 0 0 0
 set half [expr {$centre_gap / 2.0}]
+puts [format "dividers: core inner edge at x = %.2f" $inner_x]
 getcell ilfd child [um $inner_x] 0 parent [um -$half] 0
 identify core_i
 box values 0 0 0 0
@@ -646,20 +668,23 @@ rect via1 -$half [expr {$rail_y - 1.4}] $half [expr {$rail_y - 0.6}]
 stack 0 $vdd_y 2 5
 vline met5 0 [expr {$vdd_y - 0.8}] $top_edge 3.0
 
-# Cross the carriers: carrier_p steps down on met5 at the centre line, and
-# carrier_n bridges under that step on met4, so both have the same length
-set step 3.2
+# Cross the carriers in the gap. Each core takes inj_p on met5 and inj_n on
+# met4, so each carrier runs once on each layer and changes layer once, here:
+# carrier_p passes over on met5 and drops, carrier_n passes under on met4 and rises
+set step 3.5
+set rise 3.2
 set middle_y [expr {($carrier_p_y + $carrier_n_y) / 2.0}]
-hline met5 -$half 0.8 $carrier_p_y 2.0
-vline met5 0 $carrier_n_y $carrier_p_y 1.6
-hline met5 -0.8 $half $carrier_n_y 2.0
-hline met5 -$half [expr {-$step + 0.8}] $carrier_n_y 2.0
-hline met5 [expr {$step - 0.8}] $half $carrier_p_y 2.0
-via via4 -$step $carrier_n_y
-via via4 $step $carrier_p_y
-vline met4 -$step $carrier_n_y $middle_y 1.18
-hline met4 -$step $step $middle_y 1.18
-vline met4 $step $middle_y $carrier_p_y 1.18
+hline met5 -$half [expr {-$step + 0.8}] $carrier_p_y 1.6
+vline met5 -$step $middle_y $carrier_p_y 1.6
+hline met5 [expr {-$step - 0.8}] [expr {$step + 0.8}] $middle_y 1.6
+via via4 $step $middle_y
+vline met4 $step $carrier_n_y $middle_y 1.18
+hline met4 $step $half $carrier_n_y 1.18
+hline met4 -$half 0.59 $carrier_n_y 1.18
+vline met4 0 $carrier_n_y [expr {$middle_y + $rise}] 1.18
+via via4 0 [expr {$middle_y + $rise}]
+vline met5 0 [expr {$middle_y + $rise}] $carrier_p_y 1.6
+hline met5 -0.8 $half $carrier_p_y 1.6
 
 # Label the ports on top-level metal
 proc pin {name layer x y} {
@@ -676,7 +701,7 @@ pin tq_n met5 [expr {-[i_core_x $n_port_x]}] [expr {$top_edge - 0.6}]
 pin vdd met5 0 [expr {$top_edge - 0.6}]
 pin vss met2 0 [expr {$rail_y - 1.0}]
 pin carrier_p met5 [expr {-$half + 0.6}] $carrier_p_y
-pin carrier_n met5 [expr {-$half + 0.6}] $carrier_n_y
+pin carrier_n met4 [expr {-$half + 0.6}] $carrier_n_y
 foreach name {band0 band1 vtail vcasc vquad} {pin $name met2 0 [control_line $name]}
 foreach bit {0 1 2 3 4} x $fine_gate_x {
     pin fine_i$bit met3 [i_core_x $x] [expr {$edge_y + 0.5}]

@@ -19,14 +19,6 @@ xcoil_q tq_p tq_n vdd coil
 xbuf_i ti_p ti_n lo_i_p lo_i_n vbuf vtail vcasc vdd vss cml_buffer
 xbuf_q tq_p tq_n lo_q_p lo_q_n vbuf vtail vcasc vdd vss cml_buffer
 
-* core wiring allowance, until the extracted dividers replace it
-cwire_core_ti_p ti_p vss 30f
-cwire_core_ti_n ti_n vss 30f
-cwire_core_tq_p tq_p vss 30f
-cwire_core_tq_n tq_n vss 30f
-cwire_core_carrier_p carrier_p vss 20f
-cwire_core_carrier_n carrier_n vss 20f
-
 * wire estimates: core to coils, and LO routing to the mixers
 cwire_ti_p ti_p vss 30f
 cwire_ti_n ti_n vss 30f

@@ -32,6 +32,7 @@ xq vdd carrier_n carrier_p vtail vcasc vss ilfd
 .ends
 .subckt ilfd vdd inj_p inj_n vtail vcasc vss
 XQ1 s inj_p tail vss {NFET} L=0.15 W=15 nf=2
+XQ3 sd inj_n tail vss {NFET} L=0.15 W=15 nf=2
 XMC tail vcasc mid vss {NFET} L=0.15 W=80 nf=8
 XMT1 mid vtail vss vss {NFET} L=0.5 W=100 nf=10
 XMT2 mid vtail vss vss {NFET} L=0.5 W=100
@@ -53,7 +54,11 @@ X0 xi_mid vtail vss vss {NFET} l=0.5 w=100
 X1 xq_mid vtail vss vss {NFET} l=0.5 w=100
 X2 xi_tail vcasc xi_mid vss {NFET} l=0.15 w=80
 X3 xq_tail vcasc xq_mid vss {NFET} l=0.15 w=80
-X4 xi_mid vtail vss vss {NFET} l=0.5 w=100
+X4 vss vtail xi_mid vss {NFET} l=0.5 w=100
+X5 xi_s carrier_p xi_tail vss {NFET} l=0.15 w=7.5
+X6 xi_sd carrier_n xi_tail vss {NFET} l=0.15 w=7.5
+X7 xq_tail carrier_n xq_s vss {NFET} l=0.15 w=7.5
+X8 xq_sd carrier_p xq_tail vss {NFET} l=0.15 w=7.5
 C0 xi_mid vss 1f
 .ends
 .subckt cml_buffer vtail vcasc vdd vss
@@ -83,7 +88,7 @@ def test_schematic_names(tmp_path):
     # Tail mirrors and cascodes of both cores and the buffer, not the bias diode
     probed = [line for line in lines if line.startswith("let tail_margins[")]
     assert len(probed) == 8
-    assert any("@m.xdut.xdividers.xq.xmt2.msky130_fd_pr__nfet_01v8[vds]" in line for line in probed)
+    assert any("abs(@m.xdut.xdividers.xq.xmt2.msky130_fd_pr__nfet_01v8[vds])" in line for line in probed)
     assert any("@m.xdut.xbuf.xmc.msky130_fd_pr__nfet_01v8[vdsat]" in line for line in probed)
     assert not any("xbias" in line or "xq1" in line for line in lines)
 
@@ -92,16 +97,28 @@ def test_schematic_names(tmp_path):
     assert current.count("[id]") == 2
     assert "xdut.xdividers.xi.xmt1" in current and "xdut.xdividers.xi.xmt2" in current
 
+    # Quad drain nodes by their hierarchical names
+    quad = (tmp_path / "quad_probe.ctl").read_text()
+    assert "let drain_xq = v(xdut.xdividers.xq.s) - v(xdut.xdividers.xq.sd)" in quad
+
 
 def test_extracted_names(tmp_path):
     result = run_folder(tmp_path, EXTRACTED)
     assert result.returncode == 0, result.stderr
     lines = probe_lines(tmp_path)
+
+    # X4 has its drain and source named the other way round, and still counts
+
     current_i = next(line for line in lines if line.startswith("let tail_xi_ma"))
     current_q = next(line for line in lines if line.startswith("let tail_xq_ma"))
     assert "@m.xdut.xdividers.x0.m" in current_i and "@m.xdut.xdividers.x4.m" in current_i
     assert current_q.count("[id]") == 1 and "@m.xdut.xdividers.x1.m" in current_q
     assert sum(line.startswith("let tail_margins[") for line in lines) == 7
+
+    # Quad drain nodes by their flat names
+    quad = (tmp_path / "quad_probe.ctl").read_text()
+    assert "let drain_xi = v(xdut.xdividers.xi_s) - v(xdut.xdividers.xi_sd)" in quad
+    assert "let drain_xq = v(xdut.xdividers.xq_s) - v(xdut.xdividers.xq_sd)" in quad
 
 
 @pytest.mark.parametrize("cells, message", [
@@ -113,6 +130,7 @@ def test_extracted_names(tmp_path):
     (SCHEMATIC.replace("xq vdd carrier_n carrier_p vtail vcasc vss ilfd", "xq vdd carrier_n vtail vcasc vss ilfd"),
      "nets for the"),
     (SCHEMATIC.replace(".subckt cml_buffer", ".subckt other_buffer"), "which no netlist defines"),
+    (SCHEMATIC.replace("XQ3 sd inj_n", "XQ3 vdd inj_n"), "has no nodes s and sd"),
 ])
 def test_bad_netlist(tmp_path, cells, message):
     result = run_folder(tmp_path, cells)

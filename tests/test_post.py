@@ -29,6 +29,9 @@ TUNING = {
     "tuning_high": (108.0, 330.0, 290.0),
 }
 
+# Tank columns of the quadrature cases lag their LO columns by 5 and 6 ps
+TANK_SHIFT_DEG = 360 * FIN / 2 * 1e-12
+
 # Known peak movement of the cycle phase difference
 RIPPLE = {"ripple_i": 2.5, "ripple_both": 0.0, "ripple_q": 1.2}
 
@@ -56,10 +59,10 @@ def header_index(lines):
 
 
 def swap_outputs(lines):
-    """Rename lo_i to lo_q and back, so the same data gives I and Q in the other order."""
+    """Rename I to Q and back, so the same data gives I and Q in the other order."""
     lines = list(lines)
     k = header_index(lines)
-    names = {"lo_i": "lo_q", "lo_q": "lo_i"}
+    names = {"lo_i": "lo_q", "lo_q": "lo_i", "tank_i": "tank_q", "tank_q": "tank_i"}
     lines[k] = " ".join(names.get(name, name) for name in lines[k].split())
     return lines
 
@@ -145,11 +148,14 @@ def bench(script, folder, files, swap=False, edit=None):
 ])
 @pytest.mark.parametrize("swap", [False, True], ids=["iq", "qi"])
 def test_quadrature_phase(tmp_path, name, difference, tolerance, swap):
+    tank = (difference + TANK_SHIFT_DEG) % 180
     if swap:
+        tank = (180 - difference - TANK_SHIFT_DEG) % 180
         difference = (180 - difference) % 180
     result = bench("quadrature", tmp_path, {"quadrature.dat": name}, swap)
     assert result["diff_deg"] == pytest.approx(difference, abs=tolerance)
     assert result["error_deg"] == pytest.approx(difference - 90, abs=tolerance)
+    assert result["tank_error_deg"] == pytest.approx(tank - 90, abs=tolerance)
     assert result["locked"] == 1
     assert result["drift_deg"] < 0.45
 
@@ -467,28 +473,20 @@ def test_cases_say_who_wrote_them():
 
 # Drawn core bench
 
-def tank_columns(lines):
-    """Name the outputs as the core bench writes them."""
-    lines = list(lines)
-    k = header_index(lines)
-    names = {"lo_i": "tank_i", "lo_q": "tank_q"}
-    lines[k] = " ".join(names.get(name, name) for name in lines[k].split())
-    return lines
-
-
 @pytest.mark.parametrize("name, difference", [("quad_89", 89.0), ("quad_91", 91.0), ("quad_179p8", 179.8)])
 @pytest.mark.parametrize("swap", [False, True], ids=["iq", "qi"])
 def test_core_phase(tmp_path, name, difference, swap):
+    difference = (difference + TANK_SHIFT_DEG) % 180
     if swap:
         difference = (180 - difference) % 180
-    result = bench("core", tmp_path, {"core.dat": name}, swap, tank_columns)
+    result = bench("core", tmp_path, {"core.dat": name}, swap)
     assert result["error_deg"] == pytest.approx(difference - 90, abs=0.06)
     assert set(result) == {"error_deg", "drift_deg"}
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["iq", "qi"])
 def test_core_refuses_unlocked(tmp_path, swap):
-    result = run("core", make_run(tmp_path, {"core.dat": "unlocked_i"}, swap, tank_columns))
+    result = run("core", make_run(tmp_path, {"core.dat": "unlocked_i"}, swap))
     assert result.returncode == 1
     assert "is not locked" in result.stderr
     assert "error_deg" not in result.stdout
@@ -496,7 +494,7 @@ def test_core_refuses_unlocked(tmp_path, swap):
 
 def test_core_bad_files(tmp_path):
     # Truncated record
-    folder = make_run(tmp_path / "cut", {"core.dat": "quad_89"}, edit=lambda lines: tank_columns(lines)[:-1])
+    folder = make_run(tmp_path / "cut", {"core.dat": "quad_89"})
     with open(os.path.join(folder, "core.dat")) as handle:
         text = handle.read()
     with open(os.path.join(folder, "core.dat"), "w") as handle:
@@ -504,8 +502,10 @@ def test_core_bad_files(tmp_path):
     result = run("core", folder)
     assert result.returncode == 1 and "truncated" in result.stderr
 
-    # Outputs under the LO names the core bench never writes
-    result = run("core", make_run(tmp_path / "lo", {"core.dat": "quad_89"}))
+    # Outputs under the LO names alone, which the core bench never writes
+    folder = make_run(tmp_path / "lo", {"core.dat": "quad_89"},
+                      edit=lambda lines: drop_column(drop_column(lines, "tank_i"), "tank_q"))
+    result = run("core", folder)
     assert result.returncode == 1 and "no column tank_i" in result.stderr
 
     # No record at all

@@ -8,8 +8,9 @@ T {Injection-locked divider core} 60 -680 0 0 0.5 0.5 {}
 T {W 40 um: about 3x the loop gain
 needed with 1.5 mA average} 380 -340 0 0 0.2 0.2 {}
 T {same as M1} 1040 -330 0 0 0.2 0.2 {}
-T {quad, 4 x W 15 um: switches the whole
-3 mA tail with the 0.6 V differential carrier.
+T {quad, 4 x W 24 um: switches the whole
+3 mA tail with the 0.6 V differential carrier,
+also at ss and 85 C, where W 15 um did not.
 Q3 and Q4 dump into sd, which the replica holds
 at the potential of s, so switching alone sets the split} 480 110 0 0 0.2 0.2 {}
 T {quad, same as Q1} 720 -60 0 0 0.2 0.2 {}
@@ -154,9 +155,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=Q1
-W=15
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -168,9 +169,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=Q2
-W=15
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -182,9 +183,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 1 {name=Q3
-W=15
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -196,9 +197,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 1 {name=Q4
-W=15
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

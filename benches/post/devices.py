@@ -73,7 +73,7 @@ def flatten(subcircuits, name, path, nets, devices):
 
     for words in body:
         instance, local, model = instance_parts(words)
-        outer = [mapping.get(net, f"{path}_{net}") for net in local]
+        outer = [mapping.get(net, f"{path}.{net}") for net in local]
         if KIT_MOS.match(model):
             if len(outer) != 4:
                 raise NetlistError(f"{path}.{instance} has {len(outer)} terminals")
@@ -110,36 +110,53 @@ def read_devices(folder):
 
     devices = []
     flatten(subcircuits, model, "xdut", [f"top_{net}" for net in nets], devices)
-    return [(name, *(normal(net) for net in terminals)) for name, *terminals in devices]
+    return devices
 
 
 def roles(devices):
     """Tail devices of the dividers and buffers, and each core's tail mirror devices."""
     tail = [device for device in devices
-            if device[2] in TAIL_GATES and not device[0].startswith("m.xdut.xbias.")]
+            if normal(device[2]) in TAIL_GATES and not device[0].startswith("m.xdut.xbias.")]
     if not tail:
         raise NetlistError("no device has its gate on vtail or vcasc")
 
     mirrors = {}
     for core in CORES:
         drain = f"xdut_xdividers_{core}_mid"
-        mirrors[core] = [device[0] for device in tail if device[1] == drain and device[2] == "xdut_vtail"]
+        mirrors[core] = [device[0] for device in tail
+                         if drain in (normal(device[1]), normal(device[3])) and normal(device[2]) == "xdut_vtail"]
         if not mirrors[core]:
             raise NetlistError(f"core {core} has no tail mirror device draining into {drain}")
     return tail, mirrors
 
 
+def quad_nodes(devices):
+    """Each core's quad drain nodes, pair side and dump side, as ngspice names them."""
+    nodes = {}
+    names = {normal(net): net for device in devices for net in device[1:]}
+    for core in CORES:
+        base = f"xdut_xdividers_{core}_"
+        if base + "s" not in names or base + "sd" not in names:
+            raise NetlistError(f"core {core} has no nodes s and sd")
+        nodes[core] = (names[base + "s"], names[base + "sd"])
+    return nodes
+
+
 def write_script(folder, tail, mirrors):
-    """Control script that prints the least tail margin and keeps each core's tail current."""
+    """Control script that prints the least tail margin and keeps each core's tail current.
+
+    An extracted finger may name its drain and source either way round, so
+    voltages and currents are taken by magnitude.
+    """
     lines = ["*ng_script", ".control", f"let tail_margins = vector({len(tail)})"]
     for index, (name, *_) in enumerate(tail):
-        lines.append(f"let tail_margins[{index}] = @{name}[vds] - @{name}[vdsat]")
+        lines.append(f"let tail_margins[{index}] = abs(@{name}[vds]) - @{name}[vdsat]")
     lines += ["let tail_margin_mv = 1000*vecmin(tail_margins)",
               'echo "tail_margin_mv = $&tail_margin_mv"']
 
     # Keep each tail current in a variable, because vectors stay behind in the op plot
     for core, names in mirrors.items():
-        total = " + ".join(f"@{name}[id]" for name in names)
+        total = " + ".join(f"abs(@{name}[id])" for name in names)
         lines += [f"let tail_{core}_ma = 1000*({total})",
                   f'echo "tail_{core}_ma = $&tail_{core}_ma"',
                   f"set tail_{core}_ma = $&tail_{core}_ma"]
@@ -148,12 +165,31 @@ def write_script(folder, tail, mirrors):
         handle.write("\n".join(lines) + "\n")
 
 
+def write_quad_script(folder, nodes):
+    """Control script that prints the mean pair-side against dump-side drain potential."""
+    lines = ["*ng_script", ".control"]
+    for core, (pair, dump) in nodes.items():
+        lines += [f"let drain_{core} = v({pair}) - v({dump})",
+                  f"let drain_{core}_avg = 1",
+                  f"meas tran drain_{core}_avg avg drain_{core} from=30n to=50n"]
+    first, second = (f"abs(drain_{core}_avg)" for core in nodes)
+    lines += [f"let quad_drain_offset_mv = 1000*{first}",
+              f"if {second} gt {first}",
+              f"  let quad_drain_offset_mv = 1000*{second}",
+              "end",
+              'echo "quad_drain_offset_mv = $&quad_drain_offset_mv"', ".endc"]
+    with open(os.path.join(folder, "quad_probe.ctl"), "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "."
     try:
         devices = read_devices(folder)
         tail, mirrors = roles(devices)
+        nodes = quad_nodes(devices)
         write_script(folder, tail, mirrors)
+        write_quad_script(folder, nodes)
     except NetlistError as error:
         print(f"devices: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import measure
 
 def main(argv):
     folder = measure.run_folder(argv)
-    record = measure.Record(folder, "quadrature.dat", extra=("supply",))
+    record = measure.Record(folder, "quadrature.dat", extra=("supply", "tank_i", "tank_q"))
     window = record.last_window()
     first = record.first_window()
 
@@ -14,6 +14,11 @@ def main(argv):
     i = record.output("lo_i", window)
     q = record.output("lo_q", window)
     difference = measure.difference_deg(i, q)
+
+    # Take the same difference at the tanks, ahead of the buffers
+    tank_i = record.output("tank_i", window)
+    tank_q = record.output("tank_q", window)
+    tank_difference = measure.difference_deg(tank_i, tank_q)
 
     # Compare the supply current at both ends to show the bias has settled
     supply_ma = record.mean("supply", window) * 1e3
@@ -27,6 +32,7 @@ def main(argv):
         ("locked", i.locked and q.locked),
         ("error_deg", difference - 90),
         ("diff_deg", difference),
+        ("tank_error_deg", tank_difference - 90),
         ("drift_deg", max(i.drift, q.drift)),
         ("supply_ma", supply_ma),
         ("supply_first_ma", supply_first_ma),
