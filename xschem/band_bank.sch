@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Band bank} 60 -520 0 0 0.5 0.5 {}
-T {MSB units are 8.6 um long against the LSB's 8.3 um, so that the MSB step is about
-2.1 LSB steps and the three frequency steps come out near 4% each} 60 -460 0 0 0.2 0.2 {}
+T {MSB units are 8.45 um long against the LSB's 8.17 um, so that the MSB step is about
+2.1 LSB steps} 60 -460 0 0 0.2 0.2 {}
 T {W 20 um switch: on-resistance well below the MIM reactance; L 80 um holds (about 73k)} 60 -400 0 0 0.2 0.2 {}
 T {LSB unit} 200 -380 0 0 0.2 0.2 {}
 T {MSB, first unit} 200 -180 0 0 0.2 0.2 {}
 T {MSB, second unit} 200 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -340 0 0 {name=CP0 model=cap_mim_m3_1 W=8.26 L=8.26 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -340 0 0 {name=CN0 model=cap_mim_m3_1 W=8.26 L=8.26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -340 0 0 {name=CP0 model=cap_mim_m3_1 W=8.17 L=8.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -340 0 0 {name=CN0 model=cap_mim_m3_1 W=8.17 L=8.17 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=S0
 W=20
 L=0.15
@@ -37,8 +37,8 @@ L=80
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -140 0 0 {name=CP1 model=cap_mim_m3_1 W=8.26 L=8.59 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -140 0 0 {name=CN1 model=cap_mim_m3_1 W=8.26 L=8.59 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -140 0 0 {name=CP1 model=cap_mim_m3_1 W=8.17 L=8.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -140 0 0 {name=CN1 model=cap_mim_m3_1 W=8.17 L=8.45 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=S1
 W=20
 L=0.15
@@ -63,8 +63,8 @@ L=80
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=CP2 model=cap_mim_m3_1 W=8.26 L=8.59 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 60 0 0 {name=CN2 model=cap_mim_m3_1 W=8.26 L=8.59 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=CP2 model=cap_mim_m3_1 W=8.17 L=8.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 60 0 0 {name=CN2 model=cap_mim_m3_1 W=8.17 L=8.45 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=S2
 W=20
 L=0.15
