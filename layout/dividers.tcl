@@ -126,14 +126,12 @@ proc land {bar x} {
 }
 
 # Generate the device cells
-set cross_cell [device nfet_01v8 w [expr {double($cross_w) / $cross_nf}] l 0.15 nf $cross_nf viagb 100]
-set quad_cell [device nfet_01v8 w [expr {double($quad_w) / $quad_nf}] l 0.15 nf $quad_nf viagb 100]
-set casc_cell [device nfet_01v8 w [expr {double($casc_w) / $casc_nf}] l 0.15 nf $casc_nf viagb 100]
-set tail_cell [device nfet_01v8 w [expr {double($tail_w) / $tail_nf}] l $tail_l nf $tail_nf viagb 100]
-set band_sw_cell [device nfet_01v8 w [expr {double($band_sw_w) / $band_sw_nf}] l 0.15 nf $band_sw_nf viagb 100]
+foreach {name w nf l} [list cross $cross_w $cross_nf 0.15 quad $quad_w $quad_nf 0.15 \
+        casc $casc_w $casc_nf 0.15 tail $tail_w $tail_nf $tail_l band_sw $band_sw_w $band_sw_nf 0.15] {
+    set ${name}_cell [device nfet_01v8 w [expr {double($w) / $nf}] l $l nf $nf viagb 100]
+}
 for {set bit 0} {$bit < 5} {incr bit} {
-    set nf [expr {1 << $bit}]
-    set fine_sw_cell($bit) [device nfet_01v8 w $fine_sw_w l 0.15 nf $nf viagb 100]
+    set fine_sw_cell($bit) [device nfet_01v8 w $fine_sw_w l 0.15 nf [expr {1 << $bit}] viagb 100]
 }
 set couple_cell [device cap_mim_m3_1 w $couple_side l $couple_side]
 set tank_cell [device cap_mim_m3_1 w $tank_side l $tank_side]
@@ -141,15 +139,29 @@ set band_cell(0) [device cap_mim_m3_1 w $band_w l $band_l0]
 set band_cell(1) [device cap_mim_m3_1 w $band_w l $band_l1]
 set fine_cell [device cap_mim_m3_1 w $fine_side l $fine_side]
 set fine_cross_cell [device cap_mim_m3_1 w $fine_cross l $fine_cross]
-set bias_res_cell [device res_high_po_0p35 l $bias_res_l nx 2 viagb 100]
-set band_res_cell [device res_high_po_0p35 l $band_res_l nx 2 viagb 100]
-set fine_res_cell [device res_high_po_0p35 l $fine_res_l viagb 100]
 
-# Find the resistor pads: x of each body and the centre y of the top and bottom pads
-proc res_pads {x y l n} {
-    set xs {}
-    for {set i 0} {$i < $n} {incr i} {lappend xs [expr {$x + ($i - ($n - 1) / 2.0) * 0.83}]}
-    return [list $xs [expr {$y + $l / 2.0 + 1.0}] [expr {$y - $l / 2.0 - 1.0}]]
+# Snake the resistors. Magic extracts a snake of nx legs as nx * l less about
+# 4.29 - 0.13 nx um, so each leg is lengthened to land on the schematic value
+proc snake {length nx} {
+    set l [expr {round(($length + 4.29 - 0.13 * $nx) / $nx * 100) / 100.0}]
+    return [list $l $nx [device res_high_po_0p35 l $l nx $nx snake 1 viagb 100]]
+}
+lassign [snake $bias_res_l 3] bias_leg bias_nx bias_res_cell
+lassign [snake $band_res_l 5] band_leg band_nx band_res_cell
+lassign [snake $fine_res_l 3] fine_leg fine_nx fine_res_cell
+
+# Contact both ends of a snake on met1; an odd snake ends bottom left and top right
+proc snake_ends {x y leg nx} {
+    set reach [expr {($nx - 1) * 0.415}]
+    set ends {}
+    foreach side {-1 1} {
+        set xe [expr {$x + $side * $reach}]
+        set ye [expr {$y + $side * ($leg / 2.0 - 1.05)}]
+        rect met1 [expr {$xe - 0.13}] [expr {$ye - 1.02}] [expr {$xe + 0.13}] [expr {$ye + 1.02}]
+        rect mcon [expr {$xe - 0.085}] [expr {$ye - 0.9}] [expr {$xe + 0.085}] [expr {$ye + 0.9}]
+        lappend ends $xe $ye
+    }
+    return $ends
 }
 
 # MIM geometry relative to the cell origin; a flipped cell has its bottom contact on the left
@@ -175,58 +187,40 @@ cellname create ilfd
 load ilfd
 box values 0 0 0 0
 
-set row_h [expr {max($tank_side, $band_l1, $fine_side) + 0.4}]
-set bank_h [expr {2 * $row_h + $row_gap}]
+# Stack the fine array in nine MIM rows of 3.7 um, three units high
+set fine_pitch_x 5.2
+set fine_pitch_y 3.7
+set bank_h [expr {8 * $fine_pitch_y + 1.4}]
 set top_y [expr {$bank_h + 1.5}]
 set bottom_y -1.5
+proc fine_row {r} {global bank_h fine_pitch_y; return [expr {$bank_h - 0.7 - $r * $fine_pitch_y}]}
 
-# List the bank columns: fine units with the bits in binary-ruler order about
-# the centre slot, then the band units, then the fixed tank pair
-proc ruler_bit {i} {
-    if {$i == 0} {return 0}
-    set i [expr {abs($i)}]
-    set zeros 0
-    while {$i % 2 == 0} {set i [expr {$i / 2}]; incr zeros}
-    return [expr {4 - $zeros}]
-}
-set columns {}
-lappend columns {fine dummy}
-for {set i -15} {$i <= 15} {incr i} {lappend columns [list fine [ruler_bit $i]]}
-lappend columns {fine dummy}
-foreach unit {dummy 1 0 2 dummy} {lappend columns [list band $unit]}
-lappend columns {tank p} {tank n}
-
-# Space the columns so that no capm comes within 1.34 um of another plate (capm.11)
-set x 1.0
-set last_w 0
-set column_x {}
-foreach column $columns {
-    set w [dict get [list fine $fine_side band $band_w tank $tank_side] [lindex $column 0]]
-    if {$last_w > 0} {set x [expr {$x + ($last_w + $w) / 2.0 + 1.86 + $col_space}]}
-    lappend column_x $x
-    set last_w $w
-}
+# Lay out the band columns from the outer edge, then the fine array, then the tank pair
+set band_pitch [expr {$band_w + 1.86 + $col_space}]
+set band_columns {}
+foreach unit {dummy 1 0 2 dummy} {lappend band_columns [expr {$band_w / 2.0 + 3.0 + [llength $band_columns] * $band_pitch}]}
+set fine_x0 [expr {[lindex $band_columns end] + 18.5}]
+set fine_x12 [expr {$fine_x0 + 12 * $fine_pitch_x}]
+set trunk_p_x [expr {$fine_x12 + 3.4}]
+set trunk_n_x [expr {$fine_x12 + 5.0}]
+set tank_columns [list [expr {$fine_x12 + 12.0}] [expr {$fine_x12 + 12.0 + $tank_side + 1.86 + $col_space}]]
 set bank_left 0.0
-set bank_right [expr {$x + $tank_side / 2.0 + 3.0}]
+set bank_right [expr {[lindex $tank_columns 1] + $tank_side / 2.0 + 3.0}]
 
-# Draw one bank column of MIMs with its d (right) and s (left) risers on met4
+# Draw one band or tank column of MIMs with its d (right) and s (left) risers on met4
 proc bank_column {kind role xc} {
-    global bank_h top_y bottom_y fine_side fine_cross band_w band_l0 band_l1 tank_side
-    global fine_cell fine_cross_cell band_cell tank_cell
-    switch $kind {
-        fine {set w $fine_side; set l $fine_side; set cell $fine_cell}
-        band {
-            set w $band_w
-            set l [expr {$role in {1 2} ? $band_l1 : $band_l0}]
-            set cell $band_cell([expr {$role in {1 2}}])
-        }
-        tank {set w $tank_side; set l $tank_side; set cell $tank_cell}
+    global bank_h top_y bottom_y band_w band_l0 band_l1 tank_side band_cell tank_cell
+    if {$kind eq "band"} {
+        set w $band_w
+        set l [expr {$role in {1 2} ? $band_l1 : $band_l0}]
+        set cell $band_cell([expr {$role in {1 2}}])
+    } else {
+        set w $tank_side; set l $tank_side; set cell $tank_cell
     }
     set yt [expr {$bank_h - $l / 2.0 - 0.2}]
     set yb [expr {$l / 2.0 + 0.2}]
     set d_x [expr {$xc + $w / 2.0 + 1.135}]
     set s_x [expr {$xc - $w / 2.0 - 0.67}]
-    set dummy [expr {$role eq "dummy"}]
 
     # Tank pair: the p-side MIM sits in the top row, its twin in the bottom row of the next column
     if {$kind eq "tank"} {
@@ -245,22 +239,13 @@ proc bank_column {kind role xc} {
         return
     }
 
-    # Top plate to p, bottom plate to d; the fine risers stay inside the bank
+    # Top plate to p, bottom plate to d; top plate to n, bottom plate to s
     place $cell $xc $yt
-    set d_bottom [expr {$kind eq "fine" && $role ne "dummy" ? $bank_h / 2.0 - 0.3 : 0}]
-    vline met4 $d_x $d_bottom [expr {$yt + $l / 2.0 + 0.14}] 0.4
+    vline met4 $d_x 0 [expr {$yt + $l / 2.0 + 0.14}] 0.4
     rect met4 [expr {$xc + $w / 2.0 + 0.43}] [expr {$yt - $l / 2.0 - 0.14}] $d_x [expr {$yt + $l / 2.0 + 0.14}]
-    # Top plate to n, bottom plate to s
     place $cell $xc $yb h
-    if {$kind eq "fine"} {
-        # Cross MIM: top plate to d, bottom plate to s
-        place $fine_cross_cell $xc [expr {$bank_h / 2.0}] h
-        rect met4 [expr {$xc + $fine_cross / 2.0}] [expr {$bank_h / 2.0 - 0.3}] $d_x [expr {$bank_h / 2.0 + 0.3}]
-        vline met4 [expr {$xc - $w / 2.0 - 0.72}] [expr {$yb - $l / 2.0 - 0.14}] [expr {$bank_h / 2.0 + $fine_cross / 2.0 + 0.14}] 0.58
-    } else {
-        vline met4 $s_x -1.0 [expr {$yb + $l / 2.0 + 0.14}] 0.48
-    }
-    if {$dummy} {
+    vline met4 $s_x -1.0 [expr {$yb + $l / 2.0 + 0.14}] 0.48
+    if {$role eq "dummy"} {
         # Dummy: every plate goes to the d riser, which is tied to vss below
         rect met4 [mim_plate $xc 0] [expr {$yt - 0.3}] $d_x [expr {$yt + 0.3}]
         rect met4 [mim_plate $xc 1] [expr {$yb - 0.3}] $d_x [expr {$yb + 0.3}]
@@ -269,69 +254,113 @@ proc bank_column {kind role xc} {
         tab [mim_plate $xc 1] $yb $bottom_y
     }
 }
+foreach unit {dummy 1 0 2 dummy} xc $band_columns {bank_column band $unit $xc}
+foreach role {p n} xc $tank_columns {bank_column tank $role $xc}
 
-foreach column $columns xc $column_x {bank_column {*}$column $xc}
-puts [format "dividers: %d bank columns placed, fine bank from x = %.2f to %.2f" [llength $columns] [lindex $column_x 0] [lindex $column_x 32]]
+# Assign the fine units in common centroid: bit 0 in the middle, every other
+# bit mirrored in both axes, dummies at both ends of each row
+proc fine_bit {unit column} {
+    set k [expr {abs($column - 6)}]
+    if {$k > 5} {return dummy}
+    if {$unit == 1} {return [lindex {0 1 2 4 4 dummy} $k]}
+    return [lindex {2 3 4 4 3 4} $k]
+}
 
-# Run the tank buses on met5 above and below the bank
-set active_x [expr {$bank_right + 9.5}]
-hline met5 $bank_left [expr {$active_x + 3.8}] $top_y 2.0
-hline met5 $bank_left [expr {$active_x + 7.5}] $bottom_y 2.0
-
-# ---------------------------------------------------------------------------
-# Run the fine bit lines on met2 through the bank, the d lines between the p
-# and cross rows and the s lines between the cross and n rows, so that no
-# switch node passes under a tank bus
+# Run the fine bit lines on met2 under the MIM plates: d under the p row, s
+# under the n row, vss under the cross row
 set bank_names {d0 d1 d2 d3 d4 s0 s1 s2 s3 s4 vss}
-proc bank_line {name} {
-    global bank_h bank_names
-    set index [lsearch $bank_names $name]
-    if {$index < 5} {return [expr {$bank_h / 2.0 + 2.8 + 0.8 * $index}]}
-    return [expr {$bank_h / 2.0 - 2.8 - 0.8 * ($index - 5)}]
+proc riser_x {name} {global fine_x0 bank_names; return [expr {$fine_x0 - 3.6 - 0.8 * [lsearch $bank_names $name]}]}
+proc fine_line {name} {global bank_names; return [expr {-4.0 - 0.8 * [lsearch $bank_names $name]}]}
+set bank_line_y [dict create]
+foreach unit {0 1 2} rows {{0 1 2} {5 4 3} {6 7 8}} {
+    lassign [lmap r $rows {fine_row $r}] yp yx yn
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict lappend bank_line_y d$bit [expr {$yp + ($bit - 2) * 0.5}]
+        dict lappend bank_line_y s$bit [expr {$yn + ($bit - 2) * 0.5}]
+    }
+    dict lappend bank_line_y vss $yx
+}
+dict for {name ys} $bank_line_y {
+    set x [riser_x $name]
+    foreach y $ys {
+        hline met2 $x [expr {$fine_x12 + 2.5}] $y 0.23
+        via via2 $x $y
+    }
+    vline met3 $x [fine_line $name] [tcl::mathfunc::max {*}$ys] 0.37
+    via via2 $x [fine_line $name]
 }
 
-# Run the same lines again under the bank, where the switches and resistors tap them
-proc fine_line {name} {
-    set index [lsearch {d0 d1 d2 d3 d4 s0 s1 s2 s3 s4 vss} $name]
-    return [expr {-4.0 - 0.8 * $index}]
-}
-set fine_columns [lrange $column_x 0 32]
-set fine_left [expr {[lindex $fine_columns 0] - 3.5}]
-set fine_right [expr {[lindex $fine_columns end] + 3.5}]
-set turn_x [expr {$fine_left - 0.5 - 0.8 * ([llength $bank_names] - 1)}]
-foreach name {d0 d1 d2 d3 d4 s0 s1 s2 s3 s4 vss} {
-    hline met2 $turn_x $fine_right [fine_line $name] 0.4
-}
-
-# Drop the lines at the outer end of the bank on met3
-foreach name $bank_names {
-    set x [expr {$fine_left - 0.5 - 0.8 * [lsearch $bank_names $name]}]
-    set y [fine_line $name]
-    hline met2 $x $fine_right [bank_line $name] 0.4
-    vline met3 $x $y [bank_line $name] 0.37
-    via via2 $x $y
-    via via2 $x [bank_line $name]
-}
-
-# Tap every fine column onto its bit lines
-foreach column [lrange $columns 0 32] xc $fine_columns {
-    set bit [lindex $column 1]
-    set d_x [expr {$xc + $fine_side / 2.0 + 1.135}]
-    set s_x [expr {$xc - $fine_side / 2.0 - 0.72}]
+# Draw each fine unit: p MIM, cross MIM and n MIM in a column, p and n at the outer ends
+proc fine_unit {xc yp yx yn bit} {
+    global fine_cell fine_cross_cell top_y bottom_y bank_line_y
+    set dir [expr {$yp > $yn ? 1 : -1}]
+    set d_x [expr {$xc + 2.185}]
+    set s_x [expr {$xc - 1.77}]
+    place $fine_cell $xc $yp
+    place $fine_cross_cell $xc $yx h
+    place $fine_cell $xc $yn h
+    vline met4 $d_x [expr {$yx - $dir * 0.3}] [expr {$yp + $dir * 1.19}] 0.4
+    rect met4 [expr {$xc + 1.48}] [expr {$yp - 1.19}] $d_x [expr {$yp + 1.19}]
+    rect met4 [expr {$xc + 1.0}] [expr {$yx - 0.3}] $d_x [expr {$yx + 0.3}]
+    vline met4 $s_x [expr {$yn - $dir * 1.19}] [expr {$yx + $dir * 1.14}] 0.58
     if {$bit eq "dummy"} {
-        rect met4 $s_x [expr {[bank_line vss] - 0.3}] $d_x [expr {[bank_line vss] + 0.3}]
-        stack $s_x [bank_line vss] 2 4
-    } else {
-        stack $d_x [bank_line d$bit] 2 4
-        stack $s_x [bank_line s$bit] 2 4
+        rect met4 [expr {$xc - 0.73}] [expr {$yp - 0.3}] $d_x [expr {$yp + 0.3}]
+        rect met4 [expr {$s_x - 0.29}] [expr {$yn - 0.3}] [expr {$xc + 0.73}] [expr {$yn + 0.3}]
+        rect met4 [expr {$s_x - 0.29}] [expr {$yx - 0.3}] $d_x [expr {$yx + 0.3}]
+        via via2 [expr {$xc - 1.67}] $yx
+        return
+    }
+    set p_bus [expr {$yp + $dir * 1.85}]
+    set n_bus [expr {$yn - $dir * 1.85}]
+    tab [expr {$xc - 0.73}] $yp [expr {abs($p_bus - $top_y) < 1 ? $top_y : $p_bus}]
+    tab [expr {$xc + 0.73}] $yn [expr {abs($n_bus - $bottom_y) < 1 ? $bottom_y : $n_bus}]
+    foreach name [list d$bit s$bit] x [list [expr {$xc + 1.72}] [expr {$xc - 1.72}]] {
+        foreach y [dict get $bank_line_y $name] {
+            if {abs($y - ($name eq "d$bit" ? $yp : $yn)) < 1.5} {via via2 $x $y}
+        }
+    }
+}
+for {set column 0} {$column <= 12} {incr column} {
+    set xc [expr {$fine_x0 + $column * $fine_pitch_x}]
+    foreach unit {0 1 2} rows {{0 1 2} {5 4 3} {6 7 8}} {
+        fine_unit $xc {*}[lmap r $rows {fine_row $r}] [fine_bit $unit $column]
     }
 }
 
-# Set the supply rail along the bottom: met1 takes the guard rings, met2 joins it through via1
+# Run the tank buses on met5 across the bank, the inner fine buses to met4 trunks
+set gap_p [expr {(([fine_row 5]) + [fine_row 6]) / 2.0}]
+set gap_n [expr {(([fine_row 2]) + [fine_row 3]) / 2.0}]
+set active_x [expr {$bank_right + 9.5}]
+set bus_left [expr {[lindex $band_columns 1] - 1.6}]
+hline met5 $bus_left [expr {$active_x + 3.8}] $top_y 1.6
+hline met5 $bus_left [expr {$active_x + 7.5}] $bottom_y 1.6
+hline met5 [expr {$fine_x0 - 1.0}] $trunk_p_x $gap_p 1.6
+hline met5 [expr {$fine_x0 - 1.0}] $trunk_n_x $gap_n 1.6
+foreach x [list $trunk_p_x $trunk_n_x] y1 [list $gap_p $gap_n] y2 [list $top_y $bottom_y] {
+    vline met4 $x $y1 $y2 1.18
+    via via4 $x $y1
+    via via4 $x $y2
+}
+
+# Compute the active rows, so that the supply rail clears every stack
+lassign [half_size $cross_cell] a_hw a_hh
+lassign [half_size $quad_cell] b_hw b_hh
+lassign [half_size $casc_cell] c_hw c_hh
+lassign [half_size $tail_cell] t_hw t_hh
 lassign [half_size $band_res_cell] res_hw res_hh
 lassign [half_size $band_sw_cell] sw_hw sw_hh
+lassign [half_size $fine_res_cell] fr_hw fr_hh
+set ya [expr {$bank_h / 2.0}]
+set yb [expr {$ya - $a_hh - 1.0 - $b_hh}]
+set gn_y [expr {$yb - $b_hh - 0.7}]
+set gp_y [expr {$yb - $b_hh - 1.5}]
+set yc [expr {$gp_y - 0.7 - $c_hh}]
+set yd [expr {$yc - $c_hh - 1.5 - $t_hh}]
+set carrier_p_y [expr {$yd + $t_hh - $couple_side / 2.0 - 0.2}]
+set carrier_n_y [expr {$carrier_p_y - $couple_side - 0.4 - $row_gap - 0.4}]
 set band_sw_y [expr {-2.0 - $sw_hh}]
-set rail_y [expr {$band_sw_y - $sw_hh - 2 * $res_hh}]
+set rail_y [tcl::mathfunc::min [expr {$band_sw_y - $sw_hh - 0.6 - 2 * $res_hh}] \
+    [expr {[fine_line vss] - 1.0 - 2 * $fr_hh}] [expr {$carrier_n_y - $couple_side / 2.0 - 1.0}]]
 set control_y [expr {$rail_y - 2.5}]
 proc control_line {name} {
     global control_y
@@ -339,31 +368,29 @@ proc control_line {name} {
 }
 set edge_y [expr {[control_line vquad] - 1.0}]
 
-# Place the fine resistors and switches under the bank columns, so that their
-# risers run up the middle of a column, clear of the MIM risers on the same lines
-lassign [half_size $fine_res_cell] fr_hw fr_hh
+# ---------------------------------------------------------------------------
+# Place the fine resistors and switches under the array, on the rail
 set fine_res_y [expr {$rail_y + $fr_hh}]
-for {set k 0} {$k < 10} {incr k} {
-    set xr [lindex $fine_columns [expr {1 + $k}]]
-    set line [fine_line [lindex {d s} [expr {$k % 2}]][expr {$k / 2}]]
-    place $fine_res_cell $xr $fine_res_y
-    lassign [res_pads $xr $fine_res_y $fine_res_l 1] pads top_pad bottom_pad
-    rect met1 [expr {$xr - 0.125}] [expr {$bottom_pad + 0.5}] [expr {$xr + 0.125}] $rail_y
-    stack $xr $top_pad 1 3
-    vline met3 $xr $top_pad $line 0.37
-    via via2 $xr $line
+set x $fine_x0
+foreach name [lrange $bank_names 0 9] {
+    place $fine_res_cell $x $fine_res_y
+    lassign [snake_ends $x $fine_res_y $fine_leg $fine_nx] x1 y1 x2 y2
+    rect met1 [expr {$x1 - 0.13}] $rail_y [expr {$x1 + 0.13}] $y1
+    stack $x2 $y2 1 3
+    vline met3 $x2 $y2 [fine_line $name] 0.37
+    via via2 $x2 [fine_line $name]
+    set x [expr {$x + 2 * $fr_hw + 0.6}]
 }
-
-# Place the fine switches, nf = 2^bit
+set x [expr {$x + 1.0}]
 set fine_gate_x {}
 for {set bit 0} {$bit < 5} {incr bit} {
     lassign [half_size $fine_sw_cell($bit)] hw hh
-    set x [lindex $fine_columns [expr {12 + 4 * $bit}]]
+    set x [expr {$x + $hw + 1.2}]
     set y [expr {$rail_y + $hh}]
     set sw [mos $fine_sw_cell($bit) $x $y $fine_sw_w [expr {1 << $bit}] 0.15]
     foreach bar {d s} dx {0.4 -0.4} {
-        set yb [land [dict get $sw $bar] [expr {$x + $dx}]]
-        vline met3 [expr {$x + $dx}] $yb [fine_line $bar$bit] 0.37
+        set yb_bar [land [dict get $sw $bar] [expr {$x + $dx}]]
+        vline met3 [expr {$x + $dx}] $yb_bar [fine_line $bar$bit] 0.37
         via via2 [expr {$x + $dx}] [fine_line $bar$bit]
     }
     set g_x [expr {$x - $hw - 0.9}]
@@ -371,17 +398,20 @@ for {set bit 0} {$bit < 5} {incr bit} {
     land [dict get $sw bottom] $g_x
     vline met3 $g_x [lindex [dict get $sw top] 2] $edge_y 0.37
     lappend fine_gate_x $g_x
+    set x [expr {$x + $hw}]
 }
+set fine_right [expr {$x + 1.0}]
+foreach name $bank_names {hline met2 [riser_x $name] $fine_right [fine_line $name] 0.4}
 
 # Tie the vss line of the fine bank to the rail
-set tie_x [expr {$fine_left + 0.5}]
+set tie_x [expr {[riser_x vss] - 0.8}]
+hline met2 $tie_x [riser_x vss] [fine_line vss] 0.4
 via via2 $tie_x [fine_line vss]
 vline met3 $tie_x [fine_line vss] [expr {$rail_y - 1.0}] 0.37
 via via2 $tie_x [expr {$rail_y - 1.0}]
 
 # ---------------------------------------------------------------------------
-# Place a band switch under each column, its two resistors abutted below
-set band_columns [lrange $column_x 33 37]
+# Place a band switch under each column, its two resistors side by side below
 foreach unit {dummy 1 0 2 dummy} xc $band_columns {
     set d_x [expr {$xc + $band_w / 2.0 + 1.135}]
     set s_x [expr {$xc - $band_w / 2.0 - 0.67}]
@@ -392,24 +422,24 @@ foreach unit {dummy 1 0 2 dummy} xc $band_columns {
         continue
     }
     set sw [mos $band_sw_cell $xc $band_sw_y [expr {double($band_sw_w) / $band_sw_nf}] $band_sw_nf 0.15]
-    set res_y [expr {$band_sw_y - $sw_hh - $res_hh}]
-    place $band_res_cell $xc $res_y
-    lassign [res_pads $xc $res_y $band_res_l 2] pads top_pad bottom_pad
-    rect met1 [expr {[lindex $pads 0] - 0.125}] [expr {$bottom_pad + 0.5}] [expr {[lindex $pads end] + 0.125}] $rail_y
 
     # Land the MIM risers on the switch bars
-    set yd [land [dict get $sw d] $d_x]
-    set ys [land [dict get $sw s] $s_x]
-    vline met4 $d_x $yd 0 0.4
-    vline met4 $s_x $ys 0 0.48
-    via via3 $d_x $yd
-    via via3 $s_x $ys
+    set yd_bar [land [dict get $sw d] $d_x]
+    set ys_bar [land [dict get $sw s] $s_x]
+    vline met4 $d_x $yd_bar 0 0.4
+    vline met4 $s_x $ys_bar 0 0.48
+    via via3 $d_x $yd_bar
+    via via3 $s_x $ys_bar
 
-    # Hang the resistors from the bars
-    foreach bar {d s} xr [lreverse $pads] {
-        set yb [land [dict get $sw $bar] $xr]
-        stack $xr $top_pad 1 3
-        vline met3 $xr $top_pad $yb 0.37
+    # Hang the resistors from the bars, their far ends on the rail
+    set res_y [expr {$band_sw_y - $sw_hh - 0.6 - $res_hh}]
+    foreach bar {d s} xr [list [expr {$xc + $res_hw + 0.3}] [expr {$xc - $res_hw - 0.3}]] {
+        place $band_res_cell $xr $res_y
+        lassign [snake_ends $xr $res_y $band_leg $band_nx] x1 y1 x2 y2
+        rect met1 [expr {$x1 - 0.13}] $rail_y [expr {$x1 + 0.13}] $y1
+        set y_bar [land [dict get $sw $bar] $x2]
+        stack $x2 $y2 1 3
+        vline met3 $x2 $y2 $y_bar 0.37
     }
 
     # Take the gate down to its control line
@@ -424,16 +454,6 @@ foreach unit {dummy 1 0 2 dummy} xc $band_columns {
 
 # ---------------------------------------------------------------------------
 # Place the active devices in rows: cross and replica pairs, quad, cascode, tail
-lassign [half_size $cross_cell] a_hw a_hh
-lassign [half_size $quad_cell] b_hw b_hh
-lassign [half_size $casc_cell] c_hw c_hh
-lassign [half_size $tail_cell] t_hw t_hh
-set ya [expr {$bank_h / 2.0}]
-set yb [expr {$ya - $a_hh - 1.0 - $b_hh}]
-set gn_y [expr {$yb - $b_hh - 0.7}]
-set gp_y [expr {$yb - $b_hh - 1.5}]
-set yc [expr {$gp_y - 0.7 - $c_hh}]
-set yd [expr {$yc - $c_hh - 1.5 - $t_hh}]
 set spine_x [expr {$active_x - 4 * $a_hw - 1.5}]
 
 # Place row A: MR1 M1 M2 MR2, guard rings abutted
@@ -465,8 +485,8 @@ drop [expr {$active_x - $pitch}] $bottom_y [list [lindex [dict get $dev(m1) top]
 set top_edge [expr {$top_y + 1.5}]
 set p_port_x [expr {$active_x - 6.5}]
 set n_port_x [expr {$active_x + 6.5}]
-vline met5 $p_port_x $top_y $top_edge 2.0
-vline met5 $n_port_x $bottom_y $top_edge 2.0
+vline met5 $p_port_x $top_y $top_edge 1.6
+vline met5 $n_port_x $bottom_y $top_edge 1.6
 
 # Join the replica drains on the vdd line above the row
 set vdd_y [expr {$ya + $a_hh + 0.6}]
@@ -586,13 +606,10 @@ hline met2 $x $x1 $y 0.5
 # ---------------------------------------------------------------------------
 # Place the coupling MIMs, whose top plates take the carrier, and their bias resistors
 lassign [half_size $bias_res_cell] br_hw br_hh
-set bias_x [expr {$active_x + 3 * $t_hw + 2.5}]
 set bias_y [expr {$yd + $t_hh - $br_hh}]
-place $bias_res_cell $bias_x $bias_y
-lassign [res_pads $bias_x $bias_y $bias_res_l 2] pads top_pad bottom_pad
-set couple_x [expr {$bias_x + $br_hw + 3.0 + $couple_side / 2.0 + 0.93}]
-set carrier_p_y [expr {$yd + $t_hh - $couple_side / 2.0 - 0.2}]
-set carrier_n_y [expr {$carrier_p_y - $couple_side - 0.4 - $row_gap - 0.4}]
+set bias_x [expr {$active_x + 3 * $t_hw + 2.5 + $br_hw}]
+set bias_xs [list $bias_x [expr {$bias_x + 2 * $br_hw + 0.6}]]
+set couple_x [expr {[lindex $bias_xs 1] + $br_hw + 3.0 + $couple_side / 2.0 + 0.93}]
 place $couple_cell $couple_x $carrier_p_y h
 place $couple_cell $couple_x $carrier_n_y h
 set gp_x [mim_strip $couple_x $couple_side 1]
@@ -610,21 +627,21 @@ vline met4 $gp_x $carrier_p_y $gp_y 0.48
 vline met4 $gn_x $carrier_n_y $gn_y 0.4
 rect met4 $gp_x [expr {$carrier_n_y - 0.3}] $gn_x [expr {$carrier_n_y + 0.3}]
 
-# Connect the bias resistors: tops to gp and gn, bottoms to vquad, ring to vss
-foreach xr $pads y [list $gp_y $gn_y] {
-    stack $xr $top_pad 1 3
-    vline met3 $xr $top_pad $y 0.37
-    via via2 $xr $y
+# Connect the bias resistors: tops to gp and gn, bottoms to vquad, rings to vss
+foreach x $bias_xs y [list $gp_y $gn_y] {
+    place $bias_res_cell $x $bias_y
+    lassign [snake_ends $x $bias_y $bias_leg $bias_nx] x1 y1 x2 y2
+    stack $x2 $y2 1 3
+    vline met3 $x2 $y2 $y 0.37
+    via via2 $x2 $y
+    stack $x1 $y1 1 3
+    vline met3 $x1 $y1 [control_line vquad] 0.37
+    via via2 $x1 [control_line vquad]
+    set x [expr {$x + $br_hw}]
+    stack $x [expr {$bias_y - $br_hh}] 1 3
+    vline met3 $x [expr {$bias_y - $br_hh}] [expr {$rail_y - 1.0}] 0.37
+    via via2 $x [expr {$rail_y - 1.0}]
 }
-set xr [lindex $pads 0]
-rect met1 [expr {$xr - 0.125}] [expr {$bottom_pad + 0.5}] [lindex $pads 1] [expr {$bottom_pad - 0.5}]
-stack $xr [expr {$bottom_pad - 0.3}] 1 3
-vline met3 $xr [expr {$bottom_pad - 0.3}] [control_line vquad] 0.37
-via via2 $xr [control_line vquad]
-set x [expr {$bias_x + $br_hw}]
-stack $x [expr {$bias_y - $br_hh}] 1 3
-vline met3 $x [expr {$bias_y - $br_hh}] [expr {$rail_y - 1.0}] 0.37
-via via2 $x [expr {$rail_y - 1.0}]
 
 # Run the carrier tracks to the inner edge: inj_p on met5, inj_n on met4
 rect met4 [mim_plate $couple_x 1] [expr {$carrier_p_y - 0.59}] $carrier_x [expr {$carrier_p_y + 0.59}]
