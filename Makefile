@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout lo test unit signoff pending powerup lockrange crossings clean
+.PHONY: all deps netlists layout extracted lo test unit signoff pending powerup lockrange crossings clean
 
 all: netlists
 
@@ -36,6 +36,12 @@ build/layout/dividers.gds: layout/dividers.tcl
 	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# Extract the drawn dividers for the runs outside sign-off
+extracted: build/extracted/dividers.spice
+
+build/extracted/dividers.spice: build/layout/dividers.gds build/netlists/dividers.spice
+	signoff extract signoff/dividers.toml dividers
+
 # Whole circuit at 4.88 GHz at the typical corner, with a plot of the outputs
 lo: deps netlists layout
 	signoff sim signoff/ditphase.toml quadrature --corner tt_27C_1v80 --samples 0 --out build/lo
@@ -61,12 +67,12 @@ pending:
 	@cat signoff/pending
 
 # Power-up from a 1 ns supply ramp at tt and ss, 1.5 us each (outside CI)
-powerup: netlists
+powerup: netlists extracted
 	cd scripts && $(PYTHON) powerup.py
 
 # One-sided lock range at one corner by bisection on the carrier frequency (outside CI)
 CORNER ?= tt_27C_1v80
-lockrange: netlists
+lockrange: netlists extracted
 	cd scripts && $(PYTHON) lockrange.py --corner $(CORNER)
 
 # Quadrature and tuning benches at the corner crossings (outside CI)

@@ -151,7 +151,7 @@ says otherwise.
        (2.7% at ff, 4.0% at ss) and a buffer sized to limit.
      - Own rows ``tuning_edge_swing``, ``tuning_edge_balance`` and
        ``tuning_edge_locked`` (the tuning pairs at 4.80 and 4.96 GHz).
-     - STATUS_D1
+     - met at every corner: least swing 368 mV, imbalance at most 0.37 dB, locked; met at every crossing (0.51 dB worst)
    * - D2
      - ss_m40C_1v71, 4.96 GHz: 30 fF more on each tank node unlocks the
        pair (0, 31).
@@ -160,7 +160,7 @@ says otherwise.
        then centred again from the extracted netlist.
      - Every row, simulated on the extracted dividers. The README records
        the tank capacitance that extraction adds.
-     - STATUS_D2
+     - extraction adds 129 to 137 fF per tank node; bands re-centred, worst residual -1.82% (ss, 4.96 GHz) and +1.81% (ff, 4.80 GHz)
    * - D3
      - The 1.6 um fine MIM is below the 2 um minimum of the kit's Magic
        generator.
@@ -169,7 +169,7 @@ says otherwise.
        and a 2 um square across the switch, so the step is a MIM ratio. The
        units of a bit share one switch of 2 um per unit.
      - DRC and LVS of ``signoff/dividers.toml``.
-     - STATUS_D3
+     - fixed: DRC clean in both decks, LVS match
    * - D4
      - ss_m40C_1v71: the quad's pair side at Vds 0.34 V and its dump side at
        1.29 V, so 40% of the tail reached the pair. At ff_85C_1v89 the tail
@@ -180,7 +180,7 @@ says otherwise.
        low-voltage branch.
      - Own rows ``pair_share`` (45 to 55%), ``quad_drain_offset`` (at most
        50 mV) and ``tail_margin`` (at least 50 mV over vdsat).
-     - STATUS_D4
+     - met: share 50.6 to 51.7%, offset at most 32.5 mV, margin at least 94.6 mV; at the crossings 52.3%, 31.7 mV and 84 mV
    * - D5
      - The tail-gate filter corner measured 1.09 MHz, against a stated
        0.65 MHz and the plan's 1 MHz.
@@ -188,7 +188,7 @@ says otherwise.
      - Filters sized from an AC run with every gate they feed.
      - The ``filters`` bench and own rows ``filter_corner`` (at most 1 MHz)
        and ``filter_loss`` (at least 30 dB at 40 MHz).
-     - STATUS_D5
+     - met: corners 0.54 to 0.79 MHz, at least 32.9 dB at 40 MHz
    * - D6
      - ss_m40C_1v71: the ibias pin 0.27 V below vdd, so the receiver's
        pfet_01v8 mirror delivers about 95 uA.
@@ -196,14 +196,14 @@ says otherwise.
      - ibias sinks into a diode-connected nfet_01v8 of W/L 8. Every bench
        feeds it from a pfet_01v8 mirror on vdd.
      - Own row ``ibias_headroom`` (at least 0.4 V).
-     - STATUS_D6
+     - met: at least 0.82 V at every corner and crossing
    * - V1
      - Two binary band bits cannot hold a 2.05% residual over the measured
        13.6% ff to ss spread: the least residual is about 2.11%.
      - major
      - Residual budgeted at 2.15%. Steps of 4.3%, 4.3% and 3.6% span 12.8%.
      - Band table per corner in the README, and the edge-channel rows of D1.
-     - STATUS_V1
+     - worst residual 1.82% at the corners, 2.16% at ss, 85 C, 1.71 V on the schematic
    * - V2
      - Near lock the tank capacitance is pinned by the coil, so the fine
        range follows the MIM corner: ss_high over ff_low is 1.46, while a
@@ -212,7 +212,7 @@ says otherwise.
      - The fine range is set at tt and follows the MIM spread to the other
        corners.
      - Fine range per corner in the README (``make lockrange``).
-     - STATUS_V2
+     - fine range 3.22% at tt, 3.84% at ss, 2.50% at ff (extracted)
    * - V3
      - With a 2.2 or 2.3 um unit, residual plus half the fine range exceeds
        the 4.3% that a 5% lock range leaves at ss_high.
@@ -220,7 +220,7 @@ says otherwise.
      - 2.1 um unit: 3.4% at tt, 4.0% at ss, 2.7% at ff.
      - Rows ``tuning_low`` and ``tuning_high`` at ff, where the range is
        smallest, and the edge-channel rows of D1.
-     - STATUS_V3
+     - met: 67.1 and 112.9 deg at ff, edge rows met at every corner and crossing
    * - V4
      - The replica tracks ``s`` on average only (``sd - s`` swings -0.23 to
        +0.32 V at ss), and adds about 44 fF of MOS capacitance per tank
@@ -229,24 +229,24 @@ says otherwise.
      - The replica stays. Its capacitance is inside the band centring and
        the corner spread.
      - Own rows ``pair_share`` and ``quad_drain_offset``.
-     - STATUS_V4
+     - rows met; the replica's capacitance is inside the extracted band table
    * - V5
      - The fine bank's loss depends on the code: 163 uS at code 31, so the
        two tanks' swings differ by up to 1.6 dB at (0, 31).
      - minor
      - Switches of 2 um per unit instead of 1 um.
      - Rows ``swing_balance`` and ``tuning_edge_balance``.
-     - STATUS_V5
+     - met: 0.29 dB at 4.88 GHz, 0.37 dB on the edge channels
    * - V6
      - ss at 85 C and 1.71 V: about 16 mV of window left for the quad with
        small tail devices.
      - minor
      - Tail mirror 3 x W 100 at L 0.5 and cascode W 80 for 3 mA.
      - Own row ``tail_margin``, and the crossings run.
-     - STATUS_V6
+     - met: 84 mV at ss, 85 C, 1.71 V with the 4 x W 24 um quad
    * - V7
      - A vcasc stack hung on the ibias pin needs 1.84 V at ss.
      - minor
      - The vcasc branch is fed from a pfet_01v8 mirror on vdd.
      - Own row ``ibias_headroom``.
-     - STATUS_V7
+     - met: 0.82 V at ss

@@ -131,9 +131,14 @@ The first drawn core put the 31 fine units in one row, so the tank buses
 ran about 300 um per core. Extraction added 131 fF to each p node and 165 fF
 to each n node, against the 30 fF allowance, and 34 fF of p to n imbalance.
 Its dummy MIMs had both plates on one net with no DC path, so the
-operating point of every extracted run failed on a singular matrix. The
-second layout folds the banks into two-dimensional arrays beside the cross
-pair and ties every dummy plate to vss.
+operating point of every extracted run failed on a singular matrix, and
+ngspice fell back to a transient operating point. The next version tied the
+dummies to a vss line inside the bank that itself never reached the vss
+rail, with the same result. The layout now folds each fine bank into a
+3 x 13 common-centroid array, ties every dummy plate to the vss rail, and
+has no net that holds MIM plates alone. The tank nodes still carry 129 and
+137 fF, of which about 50 fF is MIM fringe that extraction counts as
+wiring, so the bands were centred again on the extracted netlist.
 
 Quad too narrow at ss and 85 C
 ------------------------------
@@ -145,3 +150,15 @@ degrees. The 4 x W 15 um quad no longer steered the whole tail with 0.3 V of
 carrier per side at hot slow transistors, so the injection ratio and the lock
 range fell. With 4 x W 24 um the same case locks, reaching 48 and 132
 degrees, and the quad's drain offset at tt falls from 38 to 4 mV.
+
+Lock range below the plan's budget
+----------------------------------
+
+The plan budgets a one-sided lock range of 5.0% to 6.5% of f0 at every
+corner. On the extracted dividers ``make lockrange`` gives +4.28% and -4.86%
+at tt, +4.39% and -5.10% at ss, and +4.16% and -4.51% at ff. The fine
+range was set at 3.22% at tt (2.51% at ff, 3.84% at ss) from the measured
+lock range and band offsets, so the band offset plus half the fine range
+still stays at least 1.0% inside the lock range on every channel, and the
+tuning, swing and balance rows on the edge channels are met at every corner
+and crossing. The budget itself stays missed and is recorded in the README.

@@ -54,6 +54,13 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {via via$level $x $y}
 }
 
+# Join two met2 points on one x by a met3 riser
+proc riser {x y1 y2} {
+    via via2 $x $y1
+    via via2 $x $y2
+    vline met3 $x $y1 $y2 0.37
+}
+
 # Generate a kit device cell and place it by its centre
 proc device {name args} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__$name {*}$args]
@@ -511,9 +518,7 @@ hline met2 [lindex [dict get $dev(q3) s] 0] [lindex [dict get $dev(q4) s] 1] [li
 foreach x [list [expr {$active_x - 0.8}] [expr {$active_x + 0.8}]] {
     set y1 [lindex [dict get $dev(m1) s] 2]
     set y2 [lindex [dict get $dev(q1) d] 2]
-    via via2 $x $y1
-    via via2 $x $y2
-    vline met3 $x $y1 $y2 0.37
+    riser $x $y1 $y2
 }
 
 # Join both replica sources and both outer quad drains (sd) on a line between the rows
@@ -523,14 +528,10 @@ hline met2 [expr {$active_x - $sd_outer}] [expr {$active_x + $sd_outer}] $sd_y 0
 foreach name {mr1 mr2} qname {q3 q4} sign {-1 1} {
     set x [expr {$active_x + $sign * $sd_outer}]
     set y1 [lindex [dict get $dev($name) s] 2]
-    via via2 $x $y1
-    via via2 $x $sd_y
-    vline met3 $x $y1 $sd_y 0.37
+    riser $x $y1 $sd_y
     set x [expr {$active_x + $sign * (3 * $b_hw + 0.35)}]
     set y2 [lindex [dict get $dev($qname) d] 2]
-    via via2 $x $y2
-    via via2 $x $sd_y
-    vline met3 $x $y2 $sd_y 0.37
+    riser $x $y2 $sd_y
 }
 
 # Take the quad gates down to the gp and gn lines
@@ -552,9 +553,7 @@ set dev(mc) [mos $casc_cell $active_x $yc [expr {double($casc_w) / $casc_nf}] $c
 foreach x [list [expr {$active_x - 1.2}] [expr {$active_x + 1.2}]] {
     set y1 [lindex [dict get $dev(q1) s] 2]
     set y2 [lindex [dict get $dev(mc) d] 2]
-    via via2 $x $y1
-    via via2 $x $y2
-    vline met3 $x $y1 $y2 0.37
+    riser $x $y1 $y2
 }
 
 # Place row D: three tail devices, rings abutted, all bars joined
@@ -567,9 +566,7 @@ foreach bar {d s top} width {0.5 0.5 0.38} {
 foreach x [list [expr {$active_x - 1.2}] [expr {$active_x + 1.2}]] {
     set y1 [lindex [dict get $dev(mc) s] 2]
     set y2 [lindex [dict get $dev(mt2) d] 2]
-    via via2 $x $y1
-    via via2 $x $y2
-    vline met3 $x $y1 $y2 0.37
+    riser $x $y1 $y2
 }
 
 # Take the cascode and tail gates to their control lines

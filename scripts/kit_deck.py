@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ditphase.limits.toml"
 NETLISTS = ["build/netlists/dividers.spice", "build/netlists/bias.spice",
             "build/netlists/cml_buffer.spice"]
+EXTRACTED = {"build/netlists/dividers.spice": "build/extracted/dividers.spice"}
 RESCAP = {None: ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
 
 
@@ -85,6 +86,9 @@ def run(deck, entry, params, folder, name="run"):
     # Lay out the folder as sign-off does, because the benches probe cells.spice
     cells = []
     for netlist in NETLISTS:
+        # Take the drawn dividers as extracted, where the layout has been extracted
+        if (ROOT / EXTRACTED.get(netlist, netlist)).exists():
+            netlist = EXTRACTED.get(netlist, netlist)
         path = ROOT / netlist
         if not path.exists():
             raise SystemExit(f"netlist missing: {path} (run make netlists)")

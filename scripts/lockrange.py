@@ -59,10 +59,10 @@ def edge(entry, band, centre, inside, outside, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_27C_1v80")
-    parser.add_argument("--out", default="build/lockrange")
+    parser.add_argument("--out", help="run folder (default build/lockrange/CORNER)")
     args = parser.parse_args()
     entry = kit_deck.corner(args.corner)
-    out = ROOT / args.out
+    out = ROOT / (args.out or f"build/lockrange/{args.corner}")
 
     # Find the band and its free-running frequency with the band search
     print(f"band search at {args.corner}", flush=True)
