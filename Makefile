@@ -76,7 +76,7 @@ lockrange: netlists extracted
 	cd scripts && $(PYTHON) lockrange.py --corner $(CORNER)
 
 # Quadrature and tuning benches at the corner crossings (outside CI)
-crossings: deps netlists
+crossings: deps netlists layout
 	$(PYTHON) scripts/crossings.py
 	signoff run build/crossings/crossings.toml --only spec | tee build/crossings/run.log
 

@@ -8,6 +8,7 @@
 .control
 set num_threads=1
 save v(src_p) v(src_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vvdd) v(xdut.vtail) v(xdut.vcasc)
+save v(xdut.ti_p) v(xdut.ti_n) v(xdut.tq_p) v(xdut.tq_n)
 tran 5p 1.5u uic
 
 * bias settling, supply current over three windows
@@ -26,9 +27,11 @@ let carrier = v(src_p) - v(src_n)
 let lo_i = v(lo_i_p) - v(lo_i_n)
 let lo_q = v(lo_q_p) - v(lo_q_n)
 let supply = -i(vvdd)
+let tank_i = v(xdut.ti_p) - v(xdut.ti_n)
+let tank_q = v(xdut.tq_p) - v(xdut.tq_n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata quadrature.dat carrier lo_i lo_q supply
+wrdata quadrature.dat carrier lo_i lo_q supply tank_i tank_q
 .endc
 .end

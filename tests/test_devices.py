@@ -133,6 +133,7 @@ def test_extracted_names(tmp_path):
     (SCHEMATIC.replace("XQ3 sd inj_n", "XQ3 vdd inj_n"), "has no nodes s and sd"),
 ])
 def test_bad_netlist(tmp_path, cells, message):
+    (tmp_path / "tail_probe.ctl").write_text("left by an earlier run\n")
     result = run_folder(tmp_path, cells)
     assert result.returncode == 1
     assert message in result.stderr

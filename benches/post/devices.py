@@ -184,6 +184,12 @@ def write_quad_script(folder, nodes):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "."
+
+    # Drop the probes of an earlier run, so that a failure here cannot pass with stale ones
+    for name in ("tail_probe.ctl", "quad_probe.ctl"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+
     try:
         devices = read_devices(folder)
         tail, mirrors = roles(devices)

@@ -128,7 +128,7 @@ Free-running frequency of each band code with both fine codes at 16, carrier off
 | ss_m40C_1v71 | 2.435 | 2.338 | 2.245 | 2.169 | band 0, +1.45% | band 0, -0.21% | band 0, -1.82% |
 | ff_85C_1v89 | 2.723 | 2.622 | 2.524 | 2.443 | band 3, +1.81% | band 3, +0.14% | band 3, -1.47% |
 
-The steps are 4.0%, 4.0% and 3.4% of f0. Two binary bits cannot cover the 12 to 13% spread of the corners and the channels with equal steps, so the offset left after band selection can reach 2.15% of f0, and the fine range and lock range are sized for that.
+The steps are 4.0%, 4.0% and 3.4% of f0. One band moves by 11.8% from ss to ff on the extracted core, and the channels add 3.3%, so the four bands must cover about 15%. Two binary bits cannot make three equal steps, so a channel in the middle of a 4.0% step is left 2.0% off, and the fine range is sized for that.
 
 Other records, each from the run named:
 
@@ -137,13 +137,13 @@ Other records, each from the run named:
 | tank wiring capacitance that extraction adds, per node | 129.3 fF on ti_p and tq_p, 137.3 fF on ti_n and tq_n, against an estimate of 30 fF on the schematic. About 50 fF per node is MIM fringe that extraction counts as wiring. | `signoff extract signoff/dividers.toml dividers` |
 | carrier wiring capacitance | 54.1 fF on carrier_p, 54.4 fF on carrier_n | the same extraction |
 | fine range, code 0 to 31, free-running in the band the 4.88 GHz search picks | 3.22% of f0 at tt (2.5243 to 2.4447 GHz), 3.84% at ss, 2.51% at ff. The range follows the MIM corner, because near lock the coil pins the tank capacitance. | `make lockrange CORNER=...`, extracted dividers |
-| one-sided lock range, fine codes 16, above and below the free-running frequency | +4.28% and -4.86% of the carrier at tt (4.709 to 5.161 GHz), +4.39% and -5.10% at ss, +4.16% and -4.51% at ff. This is below the plan's 5.0% budget. The offset left by the band search plus half the fine range still stays at least 1.0% inside it at every corner and channel, and every edge-channel row is met. | `make lockrange CORNER=...`, extracted dividers |
-| power-up from a 1 ns supply ramp, 1.5 us | @@POWERUP | `make powerup`, extracted dividers |
+| one-sided lock range, fine codes 16, above and below the free-running frequency | +4.28% and -4.86% of the carrier at tt (4.709 to 5.161 GHz), +4.39% and -5.10% at ss, +4.16% and -4.51% at ff. This is below the plan's 5.0% budget. The offset left by the band search plus the fine detuning of code 0 or 31 still stays about 1.0% or more inside it at the three corners on all three channels (least at ss on 4.80 GHz), and every edge-channel row is met. | `make lockrange CORNER=...`, extracted dividers |
+| power-up from a 1 ns supply ramp, 1.5 us | locked in quadrature at 1.5 us at tt and ss (error under 0.01 deg). Supply current at 0.5, 1.0 and 1.5 us: 3.63, 10.00 and 10.50 mA at tt, 1.58, 8.90 and 10.19 mA at ss | `make powerup`, extracted dividers |
 | bias filter corners, AC with every gate they feed | vtail 0.54 to 0.79 MHz, vcasc, vquad and vbuf lower; 32.9 dB or more at 40 MHz | `filters` bench of the sign-off run |
 | where the mismatch error comes from, 30 samples at tt | The LO error is 1.16 deg at 3 sigma. The buffers add 1.12 deg of it (LO error less tank error). At the tanks the error is 0.63 deg and follows the free-running mismatch of the dividers (3 sigma 0.064% of f0) at -9.7 deg per % with a correlation of -0.99, so the quads and cross pairs leave about 0.08 deg. | `tank_error_deg`, `error_deg` and `free_running_mismatch_pct` of the mismatch samples in the sign-off run |
 | CPU time of each bench at tt, extracted | quadrature 37 s, lock 176 s (five carrier frequencies), tuning 207 s (three channels), supply 98 s, filters 4 s; one 50 ns whole-circuit run takes about 18 s | `signoff sim signoff/ditphase.toml BENCH --corner tt_27C_1v80 --samples 0` |
-| whole sign-off run | @@SIGNOFF | `signoff run signoff/ditphase.toml` and `signoff run signoff/dividers.toml` |
-| CI wall time | @@CI | `bash .ci/run` on a clean clone with an empty HOME |
+| whole sign-off run | `ditphase`: 6 min 33 s wall on 8 cores (spec 361 s, faults 32 s). `dividers`: 47 s (DRC 7 s, LVS 3 s, extraction 2 s, core bench 31 s, fault 4 s) | `signoff run signoff/ditphase.toml` and `signoff run signoff/dividers.toml` |
+| CI wall time | 8 min 7 s (40 CPU minutes), exit 0, last sign-off lines SIGNOFF OPEN for `ditphase` and SIGNOFF PASS for `dividers` | `bash .ci/run` on a clean clone with an empty HOME |
 
 Crossings, run once by `make crossings` on the extracted dividers, with every row of the quadrature and tuning benches that holds at every corner:
 
