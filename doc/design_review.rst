@@ -147,8 +147,8 @@ says otherwise.
        code 0 adds 2.2%, so the I divider runs near its lock edge. Swings
        303 and 370 mV, 1.73 dB against 1 dB.
      - blocker
-     - Band steps of 4.3%, 4.3% and 3.6%, a fine range of about 3.4% at tt
-       (2.7% at ff, 4.0% at ss) and a buffer sized to limit.
+     - Band steps of 4.0%, 4.0% and 3.4%, a fine range of 3.22% at tt
+       (2.51% at ff, 3.84% at ss) and a buffer sized to limit.
      - Own rows ``tuning_edge_swing``, ``tuning_edge_balance`` and
        ``tuning_edge_locked`` (the tuning pairs at 4.80 and 4.96 GHz).
      - met at every corner: least swing 368 mV, imbalance at most 0.37 dB, locked; met at every crossing (0.51 dB worst)
@@ -201,7 +201,9 @@ says otherwise.
      - Two binary band bits cannot hold a 2.05% residual over the measured
        13.6% ff to ss spread: the least residual is about 2.11%.
      - major
-     - Residual budgeted at 2.15%. Steps of 4.3%, 4.3% and 3.6% span 12.8%.
+     - Residual budgeted at 2.15%. On the extracted core, whose wiring
+       capacitance does not move with the corners, the spread fell to 11.8%,
+       so steps of 4.0%, 4.0% and 3.4% (span 11.9%) cover it.
      - Band table per corner in the README, and the edge-channel rows of D1.
      - worst residual 1.82% at the corners, 2.16% at ss, 85 C, 1.71 V on the schematic
    * - V2
@@ -212,12 +214,13 @@ says otherwise.
      - The fine range is set at tt and follows the MIM spread to the other
        corners.
      - Fine range per corner in the README (``make lockrange``).
-     - fine range 3.22% at tt, 3.84% at ss, 2.50% at ff (extracted)
+     - fine range 3.22% at tt, 3.84% at ss, 2.51% at ff (extracted)
    * - V3
      - With a 2.2 or 2.3 um unit, residual plus half the fine range exceeds
        the 4.3% that a 5% lock range leaves at ss_high.
      - major
-     - 2.1 um unit: 3.4% at tt, 4.0% at ss, 2.7% at ff.
+     - 2.1 um unit: 3.22% at tt, 3.84% at ss, 2.51% at ff on the extracted
+       core.
      - Rows ``tuning_low`` and ``tuning_high`` at ff, where the range is
        smallest, and the edge-channel rows of D1.
      - met: 67.1 and 112.9 deg at ff, edge rows met at every corner and crossing
