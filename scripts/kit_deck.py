@@ -69,7 +69,7 @@ def inline(deck):
 
 
 def assemble(deck, entry, params):
-    """Whole deck: title, kit header, netlists, bench, then parameter overrides."""
+    """Whole deck: title, kit header, the cells, bench, then parameter overrides."""
     body = inline(deck)
     lines = [body[0]] + header(entry) + [".include cells.spice"]
     lines += body[1:-1] if body[-1].strip().lower() == ".end" else body[1:]
@@ -87,8 +87,9 @@ def run(deck, entry, params, folder, name="run"):
     cells = []
     for netlist in NETLISTS:
         # Take the drawn dividers as extracted, where the layout has been extracted
-        if (ROOT / EXTRACTED.get(netlist, netlist)).exists():
-            netlist = EXTRACTED.get(netlist, netlist)
+        extracted = EXTRACTED.get(netlist)
+        if extracted and (ROOT / extracted).exists():
+            netlist = extracted
         path = ROOT / netlist
         if not path.exists():
             raise SystemExit(f"netlist missing: {path} (run make netlists)")
