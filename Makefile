@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout extracted lo test unit signoff pending powerup lockrange crossings clean
+.PHONY: all deps netlists layout extracted model lo test unit signoff pending powerup lockrange crossings datasheet clean
 
 all: netlists
 
@@ -36,6 +36,13 @@ build/layout/dividers.gds: layout/dividers.tcl
 	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# Compile the phase-domain model of a divider
+model: build/model/ilfd_adler.osdi
+
+build/model/ilfd_adler.osdi: model/ilfd_adler.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Extract the drawn dividers for the runs outside sign-off
 extracted: build/extracted/dividers.spice
 
@@ -52,10 +59,10 @@ lo: deps netlists layout
 # Project tests, then sign-off of every configuration, then the open items
 test: unit signoff pending
 
-unit: deps netlists
+unit: deps netlists model
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists layout
+signoff: deps netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -64,16 +71,45 @@ signoff: deps netlists layout
 
 pending:
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty: nothing is open)"; fi
 
 # Power-up from a 1 ns supply ramp at tt and ss, 1.5 us each (outside CI)
-powerup: netlists extracted
-	cd scripts && $(PYTHON) powerup.py
+POWERUP_CORNERS := tt_27C_1v80 ss_m40C_1v71
+powerup: deps netlists layout
+	@for corner in $(POWERUP_CORNERS); do \
+	  rm -rf build/powerup/$$corner; \
+	  signoff sim signoff/ditphase.toml powerup --corner $$corner --samples 0 --out build/powerup/$$corner \
+	    > build/powerup-$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(POWERUP_CORNERS); do \
+	  run=build/powerup/$$corner/spec/powerup/$$corner; \
+	  echo "== $$corner"; \
+	  grep -hE '^(powerup_supply_[0-9u]+_ma|locked|error_deg|drift_deg) =' $$run/run.log $$run/post.log \
+	    || { cat build/powerup-$$corner.log; exit 1; }; \
+	done
 
-# One-sided lock range at one corner by bisection on the carrier frequency (outside CI)
+# Model fit at one corner: band, fine range and one-sided lock range, by bisection (outside CI)
 CORNER ?= tt_27C_1v80
-lockrange: netlists extracted
-	cd scripts && $(PYTHON) lockrange.py --corner $(CORNER)
+lockrange: deps netlists layout model
+	rm -rf build/lockrange/$(CORNER)
+	signoff sim signoff/ditphase.toml model --corner $(CORNER) --samples 0 --out build/lockrange/$(CORNER)
+
+# Phase-noise estimate and datasheet curves from the model fits of the last sign-off run (outside CI)
+CORNERS := tt_27C_1v80 ss_m40C_1v71 ff_85C_1v89
+FITS := build/signoff/ditphase/spec/model
+datasheet: deps model
+	@for corner in $(CORNERS); do \
+	  fit=$(FITS)/$$corner/fit.json; \
+	  band=$$($(PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["band"])' $$fit) || exit 1; \
+	  swing=$$($(PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["free_swing_mv"])' $$fit) || exit 1; \
+	  rm -rf build/noise/$$corner; \
+	  signoff sim signoff/ditphase.toml noise --corner $$corner --samples 0 --at band=$$band \
+	    --out build/noise/$$corner > build/noise-$$corner.log 2>&1 || { cat build/noise-$$corner.log; exit 1; }; \
+	  echo "== $$corner, band $$band, free-running swing $$swing mV"; \
+	  $(PYTHON) scripts/phase_noise.py build/noise/$$corner/spec/noise/$${corner}_band_$$band.0/run.log $$fit \
+	    --swing-mv $$swing || exit 1; \
+	done
+	$(PYTHON) scripts/plot_datasheet.py --runs $(FITS) --out doc
 
 # Quadrature and tuning benches at the corner crossings (outside CI)
 crossings: deps netlists layout

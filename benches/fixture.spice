@@ -6,6 +6,8 @@
 * carrier_on=0 leaves the dividers free-running, for the fine-range run
 .param carrier_on=1
 .param carrier_pk={0.3*(1-search)*carrier_on}
+* carrier_delay holds the carrier off at first, for the model fit's free-running part
+.param carrier_delay=0
 
 * supply with optional 40 MHz ripple, and a 1 ns ramp from zero for the power-up run
 .param powerup=0
@@ -19,8 +21,8 @@ xmp_out ibias_out ref_bias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45
 vibias_sense ibias_out ibias 0
 
 * carrier, antiphase sines behind 50 ohm
-vcar_p src_p 0 dc 0 sin(0 {carrier_pk} {fin})
-vcar_n src_n 0 dc 0 sin(0 {-carrier_pk} {fin})
+vcar_p src_p 0 dc 0 sin(0 {carrier_pk} {fin} {carrier_delay})
+vcar_n src_n 0 dc 0 sin(0 {-carrier_pk} {fin} {carrier_delay})
 rcar_p src_p carrier_p 50
 rcar_n src_n carrier_n 50
 

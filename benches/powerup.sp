@@ -4,9 +4,12 @@
 .include ../spice/coil.spice
 .include ../spice/ditphase.spice
 .include fixture.spice
+.include band_search.spice
 
 .control
-set num_threads=1
+* chosen band, supply ramped from zero
+alterparam powerup=1
+reset
 save v(src_p) v(src_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vvdd) v(xdut.vtail) v(xdut.vcasc)
 save v(xdut.ti_p) v(xdut.ti_n) v(xdut.tq_p) v(xdut.tq_n)
 tran 5p 1.5u uic
@@ -15,7 +18,6 @@ tran 5p 1.5u uic
 meas tran supply_0u5_ma avg i(vvdd) from=0.45u to=0.5u
 meas tran supply_1u0_ma avg i(vvdd) from=0.95u to=1.0u
 meas tran supply_1u5_ma avg i(vvdd) from=1.45u to=1.5u
-meas tran vtail_1u5 avg v(xdut.vtail) from=1.45u to=1.5u
 let supply_0u5_ma = -1000*supply_0u5_ma
 let supply_1u0_ma = -1000*supply_1u0_ma
 let supply_1u5_ma = -1000*supply_1u5_ma

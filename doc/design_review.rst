@@ -43,8 +43,11 @@ first-cut runs on the schematic.
      - major
      - Strong-injection form of Adler's equation, fitted to lock range and
        swing ratio.
-     - The model's unit test and the model bench.
-     - pending, comes with the model
+     - The model's unit tests against the closed form at 0.4 of the lock
+       range in both detuning signs, and the model bench at every corner.
+     - met: within 2.69 deg of the transistors at ff, 1.68 at tt, 0.30 at ss.
+       The fitted K is 0.39 to 0.44, not 2/pi, and the lock range differs by
+       up to 1.0% of f0 on its two sides, so the model takes each side's edge.
    * - R4
      - MIM edge spread moves f0 by 11 to 13% over corners, so a binary band
        bank with a fixed table cannot cover the channels.
@@ -150,8 +153,10 @@ says otherwise.
      - Band steps of 4.0%, 4.0% and 3.4%, a fine range of 3.22% at tt
        (2.51% at ff, 3.84% at ss) and a buffer sized to limit.
      - Own rows ``tuning_edge_swing``, ``tuning_edge_balance`` and
-       ``tuning_edge_locked`` (the tuning pairs at 4.80 and 4.96 GHz).
-     - met at every corner: least swing 368 mV, imbalance at most 0.37 dB, locked; met at every crossing (0.51 dB worst)
+       ``tuning_edge_locked`` (the tuning pairs at 4.80 and 4.96 GHz), and
+       ``lock_margin`` (the 0.7% margin on every channel, from the model's
+       fit).
+     - met at every corner: least swing 368 mV, imbalance at most 0.37 dB, locked; met at every crossing (0.51 dB worst); lock margin 0.72% at ss, 4.96 GHz
    * - D2
      - ss_m40C_1v71, 4.96 GHz: 30 fF more on each tank node unlocks the
        pair (0, 31).

@@ -162,3 +162,20 @@ lock range and band offsets, so the band offset plus half the fine range
 still stays at least 1.0% inside the lock range on every channel, and the
 tuning, swing and balance rows on the edge channels are met at every corner
 and crossing. The budget itself stays missed and is recorded in the README.
+
+Model's injection ratio from the edge runs alone
+------------------------------------------------
+
+The first model fit took K from the tank swings of the locked runs near the
+lock edges only, with the swing law 1 + K cos(theta). It gave K = 0.37, 0.32
+and 0.39 at tt, ss and ff, and the model missed the transistors by 1.15, 3.67
+and 1.37 degrees at the (0, 31) and (31, 0) pairs, so ss sat 0.33 degrees
+inside the 4-degree row. The swing law fits those points poorly (0.16 rms in
+the ratio): the swing rises with frequency above the centre and falls below
+it, and the edge runs sample the two sides unevenly, three above and five
+below at ss. The K that fits the phase best is 0.34, 0.42 and 0.34. The fit
+now takes every locked run, the five pairs at 4.88 GHz as well as the edge
+runs, which brings in points near the centre on both dividers and gives
+1.68, 0.30 and 2.69 degrees from the same runs. The swing law still leaves
+about 0.13 rms, so K from the swings is an estimate of the phase's K and the
+model's error stays at one to three degrees.

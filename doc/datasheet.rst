@@ -1,0 +1,496 @@
+ditphase datasheet
+==================
+
+ditphase generates the quadrature LO of a 2.4 GHz low-IF receiver in SKY130.
+Two identical injection-locked LC dividers take a differential carrier of 4.80
+to 4.96 GHz and lock at half its frequency. The Q divider receives the carrier
+with its polarity swapped, so the outputs settle 90 degrees apart, modulo 180
+degrees because each divider can lock in either of two states. Each divider's
+tail is a switching quad that steers the whole tail current with the carrier,
+so switching sets the injection ratio and not device size. A 2-bit band code
+and two 5-bit fine codes tune the tanks with MIM banks. Detuning the two tanks
+in opposite directions with the fine codes trims the angle, and so the
+receiver's image rejection. CML buffers drive a passive mixer quad per output
+pair.
+
+::
+
+  carrier_p/n ──┬──────────────► ilfd I ── coil I ── cml_buffer I ──► lo_i_p/n
+   (50 ohm)     └──(swapped)───► ilfd Q ── coil Q ── cml_buffer Q ──► lo_q_p/n
+  ibias ─► bias ── vtail, vcasc, vquad ─► both ilfd      vbuf ─► both buffers
+  band1, band0 ─► both ilfd      fine_i4..0 ─► ilfd I      fine_q4..0 ─► ilfd Q
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.71 to 1.89 V, one supply, with digital ripple
+   * - Temperature
+     - -40 to 85 C
+   * - Carrier
+     - 4.80 to 4.96 GHz, 300 mV peak per side behind 50 ohm, AC-coupled
+   * - Bias
+     - 100 uA sunk into ``ibias`` from a pfet_01v8 mirror, the pin at least
+       0.4 V below vdd
+   * - Corners signed off
+     - tt, 27 C, 1.80 V; ss, -40 C, 1.71 V, high R and C; ff, 85 C, 1.89 V,
+       low R and C
+   * - Supply current
+     - 10.4 mA at tt while locked
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - carrier_p, carrier_n
+     - input
+     - differential carrier, AC-coupled and unterminated on chip
+   * - ibias
+     - input
+     - 100 uA into a diode-connected nfet_01v8
+   * - band1, band0
+     - input
+     - static, 0 or vdd, the same band for both dividers
+   * - fine_i4 to fine_i0, fine_q4 to fine_q0
+     - input
+     - static, 0 or vdd, one 5-bit code per divider
+   * - lo_i_p, lo_i_n, lo_q_p, lo_q_n
+     - output
+     - CML pairs, each loading a passive mixer quad of four nfet_01v8 gates
+       (W 16 um, L 0.15 um)
+
+Use
+---
+
+Select the band at start-up with the carrier off and both fine codes at 16:
+step through the four band codes and keep the one whose free-running
+frequency lies nearest half the carrier. The benches do exactly this in one
+transient, 8 ns a code. Then turn the carrier on and set the fine codes from
+the receiver's image-rejection measurement, moving ``fine_i`` and ``fine_q``
+in opposite directions from 16. One code step of one divider moves the
+phase difference by about 0.7 to 1.2 degrees, depending on the corner. Both
+outputs stay locked at the extreme pairs and at equal codes on all three
+channels at every corner.
+
+Results
+-------
+
+Every figure below comes from one ``signoff run signoff/ditphase.toml`` of
+this release, which simulates the drawn ``dividers`` cell as extracted (with
+capacitance) together with the bias block, the buffers, the top level and the
+coils from their schematics. The worst value over the three corners is shown.
+The model row compares the phase-domain model, fitted at each corner from
+transistor runs of the same extracted circuit, with those transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - lock at 4.80, 4.88 and 4.96 GHz, drift over the last 20 ns
+     - under 1 deg
+     - 0.195 deg
+     - ss_m40C_1v71, 4.80 GHz
+     - extracted
+   * - untrimmed quadrature error, fine codes 16 and 16, 4.88 GHz
+     - within 3 deg
+     - -0.004 deg
+     - ff_85C_1v89
+     - extracted
+   * - untrimmed quadrature error, mean plus and minus 3 sigma of 30 mismatch
+       samples
+     - within 6 deg
+     - +1.20 deg (-1.12 deg)
+     - tt_27C_1v80
+     - extracted, mismatch
+   * - phase difference at the fine-code pair that lowers it, (0, 31) or
+       (31, 0)
+     - at most 75 deg
+     - 67.1 deg
+     - ff_85C_1v89
+     - extracted
+   * - phase difference at the pair that raises it
+     - at least 105 deg
+     - 112.9 deg
+     - ff_85C_1v89
+     - extracted
+   * - drift at the tuning pairs
+     - under 1 deg
+     - 0.196 deg
+     - ss_m40C_1v71
+     - extracted
+   * - phase-difference ripple under 20 mV peak at 40 MHz on vdd
+     - at most 2 deg
+     - 0.077 deg
+     - ss_m40C_1v71
+     - extracted
+   * - least LO swing at the mixer gates across codes, peak differential
+     - at least 250 mV
+     - 381 mV
+     - ff_85C_1v89
+     - extracted
+   * - I to Q swing imbalance across codes
+     - within 1 dB
+     - 0.29 dB
+     - ff_85C_1v89
+     - extracted
+   * - supply current while locked
+     - at most 14 mA
+     - 10.44 mA
+     - tt_27C_1v80
+     - extracted
+   * - model against transistors, phase difference at five fine-code pairs
+     - within 4 deg
+     - 2.69 deg
+     - ff_85C_1v89
+     - model against extracted
+   * - stretch: lock at 4.70 and 5.06 GHz
+     - under 1 deg
+     - 0.24 deg
+     - ss_m40C_1v71, 5.06 GHz
+     - extracted
+   * - stretch: untrimmed quadrature error
+     - within 1.5 deg
+     - -0.004 deg
+     - ff_85C_1v89
+     - extracted
+
+The same run holds the design to its own rows, which are listed with their
+figures in the README. The one that the model feeds is the lock margin: the
+least distance between the detuning at fine code 0 or 31 and the edge of the
+lock range, on the three channels, is 0.72% of f0 (ss_m40C_1v71, 4.96 GHz,
+fine code 31) against at least 0.7%.
+
+The drawn core is signed off on its own by ``signoff run
+signoff/dividers.toml``: no DRC violation in the KLayout deck or Magic's full
+rules, 282 devices and 23 ports matched by LVS, 41,378 um² (459 x 90 um), and
+a core quadrature error of -0.005 deg at worst.
+
+Phase difference against the fine codes
+---------------------------------------
+
+.. image:: tuning.png
+
+The lines are the model along the pairs (c, 31 - c) at 4.88 GHz, the dots the
+transistor runs of the model bench at the five compared pairs, and the crosses
+the model at those same pairs. The dashed lines are the 75 and 105 degree
+limits of the extreme pairs. The transistors reach 53.7 and 126.3 degrees at
+ss, 62.9 and 117.1 at tt, and 67.1 and 112.9 at ff, because the fine range
+follows the MIM corner (3.84%, 3.21% and 2.50% of f0).
+
+Lock range
+----------
+
+.. image:: lock_range.png
+
+The shaded regions are the carrier frequencies at which the I divider locks,
+against its fine code, in the band chosen at 4.88 GHz, from the model with the
+lock range of each corner. The dashed lines are the three channels. The
+one-sided lock range measured at fine code 16 is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - f0 at code 16
+     - Above f0
+     - Below f0
+     - Fine range, code 0 to 31
+   * - tt_27C_1v80
+     - 1
+     - 2.478 GHz
+     - 4.13%
+     - 4.94%
+     - 3.21%
+   * - ss_m40C_1v71
+     - 0
+     - 2.438 GHz
+     - 4.25%
+     - 5.29%
+     - 3.84%
+   * - ff_85C_1v89
+     - 3
+     - 2.447 GHz
+     - 4.12%
+     - 4.64%
+     - 2.50%
+
+Bands
+-----
+
+.. image:: bands.png
+
+Each bar is the free-running frequency of one band code with both fine codes
+at 16, from the band search of the model bench. A short black bar marks, in
+the band that each channel selects, half the carrier of that channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+     - 4.80 GHz
+     - 4.88 GHz
+     - 4.96 GHz
+   * - tt_27C_1v80
+     - 2.574
+     - 2.475
+     - 2.380
+     - 2.301
+     - band 2, -0.85%
+     - band 1, +1.42%
+     - band 1, -0.22%
+   * - ss_m40C_1v71
+     - 2.435
+     - 2.338
+     - 2.245
+     - 2.169
+     - band 0, +1.45%
+     - band 0, -0.21%
+     - band 0, -1.82%
+   * - ff_85C_1v89
+     - 2.723
+     - 2.622
+     - 2.524
+     - 2.443
+     - band 3, +1.81%
+     - band 3, +0.14%
+     - band 3, -1.47%
+
+Frequencies are in GHz, and the offset is the band's free-running frequency
+against half the carrier.
+
+Outputs
+-------
+
+.. image:: lo_tt.png
+
+The last 2 ns of ``make lo`` (tt_27C_1v80, 4.88 GHz, fine codes 16 and 16,
+band 1), drawn by ``scripts/plot_lo.py``.
+
+Layout
+------
+
+.. image:: layout.png
+
+``build/layout/dividers.gds`` as ``layout/dividers.tcl`` draws it, plotted by
+``scripts/plot_layout.py``. Each fine bank is a 3 x 13 common-centroid array
+with bit 0 at its centre and dummy units at both ends. The band bank places
+its LSB unit between the two MSB units. The Q core is the mirror image of the
+I core, and both carriers reach both quads with equal length, layers and via
+counts, swapping once, symmetrically, in the gap.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate,
+not a simulated figure. ``make datasheet`` runs the ``noise`` bench, an AC and
+``.noise`` analysis of the I tank with the extracted dividers, the buffers and
+the coil in the band that each corner selects at 4.88 GHz, with the bias
+switched off so that the cross pair is no negative resistance. It gives the
+tank's resonance, peak impedance, Q and noise. ``scripts/phase_noise.py`` puts
+them into Leeson's formula (*A simple model of feedback oscillator noise
+spectrum*) with the free-running tank swing of the model bench and an excess
+noise factor 1 + gamma for the cross pair, gamma = 2/3 assumed (*Physical
+processes of phase noise in differential LC oscillators*, the NMOS-only
+oscillator). Inside the lock range the divider's own noise is suppressed by
+df²/(df² + fL²), with fL the narrower one-sided lock range at the output, and
+the carrier's phase noise reaches the outputs 6 dB lower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank Rp
+     - Tank Q
+     - Free-running swing
+     - Free-running, 1 MHz
+     - Suppression, 1 MHz
+     - Added by the divider, locked, 1 MHz
+   * - tt_27C_1v80
+     - 605 ohm
+     - 7.58
+     - 553 mV
+     - -118.4 dBc/Hz
+     - -40.2 dB
+     - -158.6 dBc/Hz
+   * - ss_m40C_1v71
+     - 598 ohm
+     - 7.62
+     - 540 mV
+     - -119.6 dBc/Hz
+     - -40.3 dB
+     - -159.9 dBc/Hz
+   * - ff_85C_1v89
+     - 573 ohm
+     - 7.26
+     - 516 mV
+     - -117.1 dBc/Hz
+     - -40.1 dB
+     - -157.1 dBc/Hz
+
+At 1 MHz offset the LO's phase noise is therefore that of the carrier less
+6 dB for any carrier noisier than about -151 dBc/Hz. The idle tank resonates
+about 1.7% above the oscillating f0 at tt, because the unbiased devices'
+capacitance differs, and flicker upconversion, tail noise and the buffers'
+own noise are left out of the estimate.
+
+Model
+-----
+
+Each divider is described in the phase domain by the strong-injection form of
+Adler's equation (*Double-balanced injection-locked divider for dual-phase
+generation with tunable phase difference*, Section II, Eqs. 1 and 2, where the
+output's phase shift and amplitude follow the injection ratio). With theta
+the carrier phase less twice the output phase,
+
+  dtheta/dt = dw - (w0/2Q) K sin(theta) / (1 + K cos(theta)),
+
+where w0 is twice the free-running frequency, dw the carrier's angular
+frequency less w0, and K the injection ratio. The lock edge lies at
+cos(theta) = -K, where dw reaches (w0/2Q) K / sqrt(1 - K²), and the output's
+phase against half the carrier is -theta/2. Locked, the tank swing is
+1 + K cos(theta) times the free-running swing, so K is the swing ratio at the
+centre of the lock range less one.
+
+``model/ilfd_adler.va`` holds theta on a 1 F node, because OpenVAF integrates
+only through ``ddt``, and takes the free-running frequency at the fine code,
+the one-sided lock range above and below f0 and the swing ratio at the centre
+as parameters. The measured lock range differs on the two sides by up to 1%
+of f0, so the model takes the Q of each side from that side's edge.
+``model/quadrature.sp`` places an I and a Q instance, the latter with its
+injection 180 degrees away, and prints their phase difference modulo 180.
+``make model`` compiles the model into ``build/model/ilfd_adler.osdi``.
+
+The model bench (``benches/model.py``) fits the model at each corner from 20
+transistor runs of the extracted circuit, four at a time with one thread each:
+
+1. A band search at 4.88 GHz, as in every bench.
+2. Five runs at the pairs (0, 31), (31, 0), (16, 16), (8, 24) and (24, 8), each
+   free-running for 30 ns and then locked to the 4.88 GHz carrier for 50 ns.
+   They give each divider's free-running frequency and swing at five codes, and
+   the locked swings and phase difference.
+3. Seven bisection steps on each side of f0 at fine codes 16, each run of the
+   same form, for the one-sided lock range. The edge is known to 0.1% of the
+   carrier.
+
+K comes from the locked to free-running tank swing of every locked run, by
+least squares on 1 + K cos(theta). The model then runs at the five pairs with
+each run's own free-running frequencies and is compared with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K
+     - Swing fit, rms
+     - (0, 31) transistors / model
+     - (8, 24)
+     - (24, 8)
+     - (31, 0)
+     - Largest difference
+   * - tt_27C_1v80
+     - 0.39
+     - 0.14
+     - 117.08 / 118.76
+     - 103.91 / 104.34
+     - 76.07 / 75.66
+     - 62.92 / 61.24
+     - 1.68 deg
+   * - ss_m40C_1v71
+     - 0.41
+     - 0.15
+     - 126.27 / 125.98
+     - 108.87 / 108.65
+     - 71.12 / 71.35
+     - 53.71 / 54.02
+     - 0.30 deg
+   * - ff_85C_1v89
+     - 0.44
+     - 0.13
+     - 112.86 / 115.55
+     - 101.69 / 102.88
+     - 78.30 / 77.12
+     - 67.13 / 64.45
+     - 2.69 deg
+
+The fitted K lies near 0.4, below the 2/pi that ideal switching of the quad
+would give. The swing law
+fits the runs to about 0.14 rms, since the swing also rises with frequency
+across the lock range, so K from the swings is an estimate of the phase's K.
+At ff the model overstates the reach at the extreme pairs by 2.7 degrees.
+
+What this kit changed in the published divider
+----------------------------------------------
+
+The design starts from the divider of *Double-balanced injection-locked
+divider for dual-phase generation with tunable phase difference* (Sections II
+and III), built in 0.18 um CMOS with varactor tuning, one shared switching pair
+and an on-chip balun divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - each divider owns its switching quad
+     - the two dividers are identical cells and the Q polarity is a wire swap,
+       at the price of the dumped half of each tail
+   * - the dumped half drains into a replica of the cross pair
+     - a dump into the supply leaves the quad's halves at unequal drain
+       voltages, and channel-length modulation then sets the split instead of
+       switching
+   * - MIM banks with nfet_01v8 switches instead of varactors
+     - a digital code does not pick up supply ripple the way a varactor's
+       control voltage does
+   * - fine unit of three MIMs with a shared switch per bit
+     - the kit's Magic generator draws no MIM below 2 um, and the ratio of two
+       small MIMs gives a 2 fF step
+   * - band search at start-up
+     - the MIM and MOS corners move f0 by about 12% between ss and ff, more
+       than twice the lock range
+   * - res_high_po and MIM filtered bias, AC-coupled quad gates
+     - the quad's switching ratio stays independent of the carrier's DC level
+       and the supply ripple
+   * - differential carrier from outside, no balun divider
+     - the receiver's synthesizer delivers a differential carrier
+   * - fine banks folded into a 3 x 13 common-centroid array, dummies tied to
+       vss
+     - a fine bank in one row left 300 um tank buses that added 131 to 165 fF
+       a node, and dummy plates with no DC path made every operating point
+       singular
+   * - bands centred on the extracted netlist
+     - extraction adds 129 fF (p) and 137 fF (n) to each tank node, about 50
+       fF of it MIM fringe, against the 30 fF estimated on the schematic
+   * - a one-sided lock range of 4.1 to 5.3% of f0, with the fine range set
+       from it
+     - the transistor runs show an injection ratio near 0.4 rather than the
+       2/pi of ideal switching, and the lock range falls below the plan's 5%.
+       The band offset plus the fine detuning stays at least 0.72% inside it
+       on every channel.
+
+The published divider measures 55 degrees of tuning from one core and 100
+degrees differentially, around quadrature, with a 15 to 17% lock range. This
+design trades reach for resolution: 46 to 73 degrees differentially over
+the pairs (0, 31) to (31, 0), so that one code step moves the angle by about 1
+degree, with a lock range of about 9% in all.

@@ -11,7 +11,7 @@ band1, band0 ─► both ilfd      fine_i4..0 ─► ilfd I      fine_q4..0 ─�
 
 ## Results
 
-Both divider cores are drawn in Magic, so every figure below simulates the extracted `dividers` cell (capacitance only) with the bias block, the buffers and the top level from their schematics, junction areas and estimated wire loads outside the drawn core. The figures come from one `signoff run signoff/ditphase.toml` on this commit. The worst value over the three corners is shown, with the corner where it occurs.
+Both divider cores are drawn in Magic, so every figure below simulates the extracted `dividers` cell (capacitance only) with the bias block, the buffers and the top level from their schematics, junction areas and estimated wire loads outside the drawn core. The figures come from one `signoff run signoff/ditphase.toml` on this commit, whose last line is SIGNOFF PASS; the model row compares the model, fitted at each corner, with the same extracted transistors. The worst value over the three corners is shown, with the corner where it occurs.
 
 | figure | limit | worst | corner | source |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Both divider cores are drawn in Magic, so every figure below simulates the extra
 | least LO swing at the mixer gates across codes | at least 250 mV | 381 mV | ff_85C_1v89 | extracted |
 | I to Q swing imbalance across codes | within 1 dB | 0.29 dB | ff_85C_1v89 | extracted |
 | supply current while locked | at most 14 mA | 10.44 mA | tt_27C_1v80 | extracted |
-| model against transistors | within 4 deg | not measured | | model not built |
+| model against transistors, phase difference at five fine-code pairs | within 4 deg | 2.69 deg | ff_85C_1v89 | model against extracted |
 | stretch: lock at 4.70 and 5.06 GHz | under 1 deg | 0.24 deg | ss_m40C_1v71, 5.06 GHz | extracted |
 | stretch: untrimmed quadrature error | within 1.5 deg | -0.004 deg | ff_85C_1v89 | extracted |
 
@@ -46,8 +46,11 @@ The project holds its own rows for the budgets of the plan and the cases of its 
 | quad drain potential, pair side against dump side | at most 50 mV | 32.5 mV | ff_85C_1v89 |
 | least Vds above vdsat of every tail mirror and cascode | at least 50 mV | 94.6 mV | ss_m40C_1v71 |
 | ibias pin below vdd | at least 0.4 V | 0.82 V | ss_m40C_1v71 |
+| room inside the lock range at fine codes 0 and 31 on the three channels, from the model's fit | at least 0.7% | 0.72% | ss_m40C_1v71, 4.96 GHz |
 | highest bias filter corner, AC with every gate it feeds | at most 1 MHz | 0.79 MHz | ff_85C_1v89 |
 | least bias filter loss at 40 MHz | at least 30 dB | 32.9 dB | ff_85C_1v89 |
+
+The planted faults of `signoff/ditphase.toml` are caught in the same run: the Q core taking the carrier unswapped (schematic and layout) fails the quadrature row at 90 degrees, and the quad's coupling MIMs entered as 6 um instead of 16 um shrink the lock range that the model's fit measures, so the lock margin falls to -0.03% to 0.65% against 0.7%.
 
 The drawn core is signed off on its own by `signoff run signoff/dividers.toml`, whose last line is SIGNOFF PASS on this commit:
 
@@ -74,9 +77,11 @@ You need ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROO
 | `make test` | The project's tests, then `signoff run` on each configuration in `signoff/`, then the pending list. This is the CI test command. |
 | `make layout` | Draws the `dividers` cell into `build/layout/dividers.gds` with `layout/dividers.tcl`. |
 | `make extracted` | Extracts the drawn dividers into `build/extracted/dividers.spice` for the runs outside sign-off. |
+| `make model` | Compiles the phase-domain model `model/ilfd_adler.va` with OpenVAF into `build/model/ilfd_adler.osdi`. |
 | `make crossings` | The quadrature and tuning benches at the corner crossings, on the extracted dividers (outside CI). |
-| `make powerup` | A 1.5 us run from a 1 ns supply ramp at tt and ss (outside CI). |
-| `make lockrange` | The one-sided lock range at one corner (`CORNER=...`), by bisection on the carrier frequency (outside CI). |
+| `make powerup` | The `powerup` bench through `signoff sim`: a 1.5 us run from a 1 ns supply ramp at tt and ss (outside CI). |
+| `make lockrange` | The `model` bench through `signoff sim` at one corner (`CORNER=...`): band, fine range, one-sided lock range by bisection on the carrier, the model's fit and its agreement (outside CI). |
+| `make datasheet` | The tank noise bench and the phase-noise estimate at each corner, then the datasheet's curves from the model fits of the last `make signoff` (outside CI). |
 | `make netlists` | Netlists of the leaf blocks from xschem into `build/netlists/`. |
 
 ## Ports
@@ -116,6 +121,8 @@ The design starts from the published divider described in *Double-balanced injec
 | res_high_po and MIM filtered bias, AC-coupled quad gates | the quad's switching ratio stays independent of the carrier's DC level and the supply ripple |
 | differential carrier from outside, no balun divider | the receiver's synthesizer delivers a differential carrier |
 
+The phase-domain model (`model/ilfd_adler.va`) describes each divider by the strong-injection form of Adler's equation, dtheta/dt = dw - (w0/2Q) K sin(theta)/(1 + K cos(theta)), with theta held on a 1 F node because OpenVAF integrates only through `ddt`, and the output at half the injection phase. The `model` bench (`benches/model.py`) fits it at each corner from 20 transistor runs of the extracted circuit, four at a time: a band search, five fine-code pairs at 4.88 GHz that each free-run for 30 ns before the carrier starts, and seven bisection steps on each side of the lock range. It takes f0 at each code, the lock range on each side and K from the locked to free-running tank swings, then compares the model with the transistors at the five pairs. The fitted K is 0.39 to 0.44, below the 2/pi of ideal switching. `doc/datasheet.rst` holds the model's curves, the lock range against carrier and code, the band plan, the phase-noise estimate and what this kit changed in the published divider.
+
 Every bench selects the band as a receiver's coarse calibration would. With the carrier off and both fine codes at 16, one transient steps through the four band codes (10 ns start, then 8 ns a code), and the band whose free-running frequency lies nearest half the carrier is kept. The search stops the run, rather than pick a band, when a window has too few crossings or too little swing. The measured transient follows with the carrier on.
 
 ## Records
@@ -136,13 +143,13 @@ Other records, each from the run named:
 |---|---|---|
 | tank wiring capacitance that extraction adds, per node | 129.3 fF on ti_p and tq_p, 137.3 fF on ti_n and tq_n, against an estimate of 30 fF on the schematic. About 50 fF per node is MIM fringe that extraction counts as wiring. | `signoff extract signoff/dividers.toml dividers` |
 | carrier wiring capacitance | 54.1 fF on carrier_p, 54.4 fF on carrier_n | the same extraction |
-| fine range, code 0 to 31, free-running in the band the 4.88 GHz search picks | 3.22% of f0 at tt (2.5243 to 2.4447 GHz), 3.84% at ss, 2.51% at ff. The range follows the MIM corner, because near lock the coil pins the tank capacitance. | `make lockrange CORNER=...`, extracted dividers |
-| one-sided lock range, fine codes 16, above and below the free-running frequency | +4.28% and -4.86% of the carrier at tt (4.709 to 5.161 GHz), +4.39% and -5.10% at ss, +4.16% and -4.51% at ff. This is below the plan's 5.0% budget. The offset left by the band search plus the fine detuning of code 0 or 31 still stays about 1.0% or more inside it at the three corners on all three channels (least at ss on 4.80 GHz), and every edge-channel row is met. | `make lockrange CORNER=...`, extracted dividers |
-| power-up from a 1 ns supply ramp, 1.5 us | locked in quadrature at 1.5 us at tt and ss (error under 0.01 deg). Supply current at 0.5, 1.0 and 1.5 us: 3.63, 10.00 and 10.50 mA at tt, 1.58, 8.90 and 10.19 mA at ss | `make powerup`, extracted dividers |
+| fine range, code 0 to 31, free-running in the band the 4.88 GHz search picks | 3.21% of f0 at tt (2.5242 to 2.4446 GHz), 3.84% at ss, 2.50% at ff. The range follows the MIM corner, because near lock the coil pins the tank capacitance. | `make lockrange CORNER=...` (the model bench), extracted dividers |
+| one-sided lock range, fine codes 16, above and below the free-running frequency | +4.13% and -4.94% of f0 at tt (4.711 to 5.160 GHz), +4.25% and -5.29% at ss, +4.12% and -4.64% at ff, each edge to 0.1% of the carrier by seven bisection steps. This is below the plan's 5.0% budget. The band offset plus the fine detuning of code 0 or 31 still stays at least 0.72% inside it on all three channels (least at ss, 4.96 GHz, code 31), the own row `lock_margin`, and every edge-channel row is met. | the model bench of the sign-off run, extracted dividers |
+| power-up from a 1 ns supply ramp, 1.5 us | locked in quadrature at 1.5 us at tt and ss (error 0.003 and 0.006 deg). Supply current at 0.5, 1.0 and 1.5 us: 3.63, 10.00 and 10.50 mA at tt, 1.58, 8.90 and 10.19 mA at ss. 13 min 24 s wall for both corners side by side. | `make powerup` (the `powerup` bench through `signoff sim`), extracted dividers |
 | bias filter corners, AC with every gate they feed | vtail 0.54 to 0.79 MHz, vcasc, vquad and vbuf lower; 32.9 dB or more at 40 MHz | `filters` bench of the sign-off run |
 | where the mismatch error comes from, 30 samples at tt | The LO error is 1.16 deg at 3 sigma. The buffers add 1.12 deg of it (LO error less tank error). At the tanks the error is 0.63 deg and follows the free-running mismatch of the dividers (3 sigma 0.064% of f0) at -9.7 deg per % with a correlation of -0.99, so the quads and cross pairs leave about 0.08 deg. | `tank_error_deg`, `error_deg` and `free_running_mismatch_pct` of the mismatch samples in the sign-off run |
-| CPU time of each bench at tt, extracted | quadrature 37 s, lock 176 s (five carrier frequencies), tuning 207 s (three channels), supply 98 s, filters 4 s; one 50 ns whole-circuit run takes about 18 s | `signoff sim signoff/ditphase.toml BENCH --corner tt_27C_1v80 --samples 0` |
-| whole sign-off run | `ditphase`: 6 min 33 s wall on 8 cores (spec 361 s, faults 32 s). `dividers`: 47 s (DRC 7 s, LVS 3 s, extraction 2 s, core bench 31 s, fault 4 s) | `signoff run signoff/ditphase.toml` and `signoff run signoff/dividers.toml` |
+| CPU time of each bench at tt, extracted | quadrature 37 s, lock 176 s (five carrier frequencies), tuning 207 s (three channels), supply 98 s, filters 4 s, model 10.0 CPU minutes in 3 min 55 s wall (20 runs of 80 ns, four at a time, about 30 s each); one 50 ns whole-circuit run takes about 18 s | `signoff sim signoff/ditphase.toml BENCH --corner tt_27C_1v80 --samples 0` |
+| whole sign-off run | `ditphase`: spec 741 s and faults 282 s on 8 cores, with `make powerup` running beside it. `dividers`: DRC 7 s, LVS 3 s, extraction 3 s, core bench 28 s, fault 4 s | `make signoff` |
 | CI wall time | 6 min 39 s (38 CPU minutes), exit 0, last sign-off lines SIGNOFF OPEN for `ditphase` and SIGNOFF PASS for `dividers` | `bash .ci/run` on a clean clone with an empty HOME |
 
 Crossings, run once by `make crossings` on the extracted dividers, with every row of the quadrature and tuning benches that holds at every corner:
@@ -159,4 +166,4 @@ Crossings, run once by `make crossings` on the extracted dividers, with every ro
 
 Every one of those rows is met at every crossing. The passives decide the band frequencies and the tuning reach, as on the first cut. The first crossings run, on the schematic with a narrower quad, lost lock at ss, 85 C and 1.71 V on the 4.80 GHz channel (`doc/failures.rst`).
 
-`doc/failures.rst` keeps the design failures met so far, and `doc/design_review.rst` the review findings with the runs that cover them. `signoff/pending` lists what is not built yet: the model, the model-moving circuit fault and the datasheet.
+`doc/failures.rst` keeps the design failures met so far, and `doc/design_review.rst` the review findings with the runs that cover them. `signoff/pending` is empty: every row of the specification is built and met at every corner.
