@@ -2,7 +2,6 @@
 # Model bench: fit the phase-domain model from transistor runs, then compare
 
 import json
-import math
 import os
 import re
 import shutil
