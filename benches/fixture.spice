@@ -3,7 +3,7 @@
 * Parameters set by each deck: fin_ghz, fine_i, fine_q, ripple_mv. The band search sets search and band.
 .param search=1 band=0
 .param fin={fin_ghz*1e9}
-* carrier_on=0 leaves the dividers free-running, for the fine-range run
+* carrier_on=0 leaves the carrier off, for the filter AC run
 .param carrier_on=1
 .param carrier_pk={0.3*(1-search)*carrier_on}
 * carrier_delay holds the carrier off at first, for the model fit's free-running part
