@@ -32,6 +32,13 @@ class BenchError(Exception):
     pass
 
 
+def with_params(lines, params, form="{}"):
+    """Deck lines with .param overrides placed last, so they win, and the .end after them."""
+    if lines[-1].strip().lower() == ".end":
+        lines = lines[:-1]
+    return lines + [f".param {key}={form.format(value)}" for key, value in params.items()] + [".end"]
+
+
 def inline(deck):
     """Deck text with its includes read in and $ROOT set."""
     lines = []
@@ -65,11 +72,7 @@ class Simulator:
 
         # Title, kit header, cells, bench, then the overrides
         body = inline(ROOT / "benches" / deck)
-        if body[-1].strip().lower() == ".end":
-            body.pop()
-        lines = [body[0], f".include {self.header}", ".include cells.spice", *body[1:]]
-        lines += [f".param {key}={value}" for key, value in params.items()]
-        lines.append(".end")
+        lines = with_params([body[0], f".include {self.header}", ".include cells.spice", *body[1:]], params)
 
         folder = self.folder / name
         if folder.exists():
@@ -120,13 +123,7 @@ def free_running(record, name):
     edges = edges[(edges >= start) & (edges <= end)]
     if edges.size < measure.MIN_CROSSINGS:
         raise BenchError(f"{record.name}: {name} has {edges.size} crossings before the carrier starts")
-
-    # Average the swing over whole cycles
-    bounds = measure.np.searchsorted(time, edges)
-    highs = measure.np.maximum.reduceat(values[:bounds[-1]], bounds[:-1])
-    lows = measure.np.minimum.reduceat(values[:bounds[-1]], bounds[:-1])
-    swing = float(measure.np.mean(highs - lows) / 2)
-    return (edges.size - 1) / (edges[-1] - edges[0]), swing
+    return (edges.size - 1) / (edges[-1] - edges[0]), measure.cycle_swing(time, values, edges)
 
 
 def measure_point(folder, fine_i, fine_q):
@@ -246,10 +243,7 @@ def model_difference(folder, name, fc, divider_i, divider_q, swing_ratio):
     params = {"fc": fc, "f0_i": divider_i[0], "lock_above_i": divider_i[1], "lock_below_i": divider_i[2],
               "f0_q": divider_q[0], "lock_above_q": divider_q[1], "lock_below_q": divider_q[2],
               "swing_ratio": swing_ratio}
-    body = (ROOT / "model" / "quadrature.sp").read_text().rstrip().splitlines()
-    if body[-1].strip().lower() == ".end":
-        body.pop()
-    body += [f".param {key}={value:.9g}" for key, value in params.items()] + [".end"]
+    body = with_params((ROOT / "model" / "quadrature.sp").read_text().rstrip().splitlines(), params, "{:.9g}")
     (run / "quadrature.sp").write_text("\n".join(body) + "\n")
     result = subprocess.run(["ngspice", "-b", "quadrature.sp"], cwd=run, capture_output=True,
                             text=True, timeout=RUN_SECONDS)

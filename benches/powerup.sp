@@ -10,7 +10,7 @@
 * chosen band, supply ramped from zero
 alterparam powerup=1
 reset
-save v(src_p) v(src_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vvdd) v(xdut.vtail) v(xdut.vcasc)
+save v(src_p) v(src_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vvdd)
 save v(xdut.ti_p) v(xdut.ti_n) v(xdut.tq_p) v(xdut.tq_n)
 tran 5p 1.5u uic
 

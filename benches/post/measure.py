@@ -137,6 +137,14 @@ def interpolate(x, xp, fp):
     return y
 
 
+def cycle_swing(time, values, edges):
+    """Peak swing averaged over the whole cycles between successive crossings."""
+    bounds = np.searchsorted(time, edges)
+    highs = np.maximum.reduceat(values[:bounds[-1]], bounds[:-1])
+    lows = np.minimum.reduceat(values[:bounds[-1]], bounds[:-1])
+    return float(np.mean(highs - lows) / 2)
+
+
 def half_peak(values):
     return (values.max() - values.min()) / 2
 
@@ -242,13 +250,7 @@ class Record:
         if times.size < MIN_CROSSINGS:
             self.fail(f"{name} has {times.size} rising crossings in the window, at least {MIN_CROSSINGS} are needed")
 
-        # Average the swing over whole output cycles
-        values = self.columns[name]
-        bounds = np.searchsorted(self.time, times)
-        highs = np.maximum.reduceat(values[:bounds[-1]], bounds[:-1])
-        lows = np.minimum.reduceat(values[:bounds[-1]], bounds[:-1])
-        swing_mv = float(np.mean(highs - lows) / 2 * 1e3)
-
+        swing_mv = cycle_swing(self.time, self.columns[name], times) * 1e3
         return Output(name, times, self.phases(times), swing_mv, window.periods)
 
     def cycle_difference(self, first, second, window):
