@@ -150,7 +150,7 @@ Other records, each from the run named:
 | where the mismatch error comes from, 30 samples at tt | The LO error is 1.16 deg at 3 sigma. The buffers add 1.12 deg of it (LO error less tank error). At the tanks the error is 0.63 deg and follows the free-running mismatch of the dividers (3 sigma 0.064% of f0) at -9.7 deg per % with a correlation of -0.99, so the quads and cross pairs leave about 0.08 deg. | `tank_error_deg`, `error_deg` and `free_running_mismatch_pct` of the mismatch samples in the sign-off run |
 | CPU time of each bench at tt, extracted | quadrature 37 s, lock 176 s (five carrier frequencies), tuning 207 s (three channels), supply 98 s, filters 4 s, model 10.0 CPU minutes in 3 min 55 s wall (20 runs of 80 ns, four at a time, about 30 s each); one 50 ns whole-circuit run takes about 18 s | `signoff sim signoff/ditphase.toml BENCH --corner tt_27C_1v80 --samples 0` |
 | whole sign-off run | `ditphase`: spec 741 s and faults 282 s on 8 cores, with `make powerup` running beside it. `dividers`: DRC 7 s, LVS 3 s, extraction 3 s, core bench 28 s, fault 4 s | `make signoff` |
-| CI wall time | 15 min 43 s (100 CPU minutes), exit 0, 187 project tests passed, last sign-off lines SIGNOFF PASS for `ditphase` (spec 569 s, faults 285 s) and SIGNOFF PASS for `dividers`; the figures equal those of the local sign-off run above | `bash .ci/run` on a clean clone of commit d869098 with an empty HOME |
+| CI wall time | 16 min 9 s (105 CPU minutes), exit 0, 187 project tests passed, last sign-off lines SIGNOFF PASS for `ditphase` and SIGNOFF PASS for `dividers`; the figures equal those of the local sign-off run above | `bash .ci/run` on a clean clone of commit 911c6b3 with an empty HOME |
 
 Crossings, run once by `make crossings` on the extracted dividers, with every row of the quadrature and tuning benches that holds at every corner:
 
