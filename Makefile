@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout extracted model lo test unit signoff pending powerup lockrange crossings datasheet clean
+.PHONY: all deps netlists layout extracted model lo test unit signoff pending powerup lockrange crossings datasheet coupling clean
 
 all: netlists
 
@@ -115,6 +115,24 @@ datasheet: deps model
 crossings: deps netlists layout
 	$(PYTHON) scripts/crossings.py
 	signoff run build/crossings/crossings.toml --only spec | tee build/crossings/run.log
+
+# Quadrature error and image rejection against the coils' coupling at tt (outside CI)
+comma := ,
+COUPLINGS := -0.01,-0.003,-0.001,0,0.001,0.003,0.01
+coupling: deps netlists layout
+	rm -rf build/coupling
+	@# The rows miss at 1% on purpose, so signoff's exit code is not the verdict; every run must print its figures
+	-signoff sim signoff/ditphase.toml quadrature --corner tt_27C_1v80 --samples 0 --at coil_k=$(COUPLINGS) \
+	  --out build/coupling > build/coupling.log 2>&1
+	@printf '%-10s %-12s %-10s %-14s %-10s\n' coil_k error_deg irr_db gain_match_db band
+	@for k in $(subst $(comma), ,$(COUPLINGS)); do \
+	  run=build/coupling/spec/quadrature/tt_27C_1v80_coil_k_$$(python3 -c 'import sys; print(float(sys.argv[1]))' $$k); \
+	  [ -d $$run ] || { echo "no run for coil_k = $$k"; exit 1; }; \
+	  error=$$(sed -n 's/^error_deg = //p' $$run/post.log); irr=$$(sed -n 's/^irr_db = //p' $$run/post.log); \
+	  match=$$(sed -n 's/^gain_match_db = //p' $$run/post.log); band=$$(sed -n 's/^band = //p' $$run/run.log); \
+	  [ -n "$$error" ] && [ -n "$$irr" ] || { echo "no figures in $$run"; exit 1; }; \
+	  printf '%-10s %-12s %-10s %-14s %-10s\n' $$k $$error $$irr $$match $$band; \
+	done
 
 clean:
 	rm -rf build

@@ -4,5 +4,7 @@
 .include ../spice/coil.spice
 .include ../spice/ditphase.spice
 .include fixture.spice
+* coils uncoupled, as in the model fit runs
+.param coil_k=0
 .include band_search.spice
 .end

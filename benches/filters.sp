@@ -16,7 +16,7 @@ ac dec 40 10k 200meg
 let line_vtail = v(xdut.vtail)/v(xdut.xbias.tref)
 let line_vcasc = v(xdut.vcasc)/v(xdut.xbias.cref)
 let line_vquad = v(xdut.vquad)/v(xdut.xbias.qref)
-let line_vbuf = v(xdut.vbuf)/v(xdut.xbias.qref)
+let line_vbuf = v(xdut.vbuf)/v(xdut.xbias.bref)
 let db_vtail = db(line_vtail)
 let db_vcasc = db(line_vcasc)
 let db_vquad = db(line_vquad)

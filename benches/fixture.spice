@@ -9,6 +9,9 @@
 * carrier_delay holds the carrier off at first, for the model fit's free-running part
 .param carrier_delay=0
 
+* differential coupling between the I and Q coils at the datasheet's spacing, one sign
+.param coil_k=0.001
+
 * supply with optional 40 MHz ripple, and a 1 ns ramp from zero for the power-up run
 .param powerup=0
 vvdd vdd vdd_ripple dc 0 pwl(0 {-vdd*powerup} 1n 0)
@@ -67,29 +70,64 @@ rfq3 drv_fq3 fine_q3 1k
 rfq4 drv_fq4 fine_q4 1k
 
 * device under test
-xdut vdd 0 carrier_p carrier_n ibias band0 band1
+xdut vdd 0 carrier_p carrier_n ibias mix band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4
-+ lo_i_p lo_i_n lo_q_p lo_q_n ditphase
++ lo_i_p lo_i_n lo_q_p lo_q_n ditphase kiq={coil_k}
 
-* passive mixer quads on the LO pairs, sources and drains where the switches toggle
+* passive mixer quad of the receiver, four nfet_01v8 switches of W 16 um
 .subckt mixer_quad lo_p lo_n rf_p rf_n if_p if_n vss
 xm1 rf_p lo_p if_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xm2 rf_p lo_n if_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xm3 rf_n lo_p if_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xm4 rf_n lo_n if_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 .ends mixer_quad
-.param vmix={vdd-0.7}
+
+* IF load of one quad, the input of the IF amplifier: 1 kohm to the mixer common mode and 0.5 pF
+* on each side, which passes the IF
+.subckt if_load if_p if_n cm vss
+rload_p if_p cm 1k
+rload_n if_n cm 1k
+cload_p if_p vss 0.5p
+cload_n if_n vss 0.5p
+.ends if_load
+
+* mixer common mode, the DC level of every RF and IF node
+.param vmix=0.5
 vmix mix 0 {vmix}
-rrf_ip mix rf_ip 50
-rrf_in mix rf_in 50
-rif_ip mix if_ip 1k
-rif_in mix if_in 1k
-rrf_qp mix rf_qp 50
-rrf_qn mix rf_qn 50
-rif_qp mix if_qp 1k
-rif_qn mix if_qn 1k
-xmix_i lo_i_p lo_i_n rf_ip rf_in if_ip if_in 0 mixer_quad
-xmix_q lo_q_p lo_q_n rf_qp rf_qn if_qp if_qn 0 mixer_quad
+
+* RF test tone at half the carrier plus the carrier over 32, 50 ohm differential
+.param rf_hz={fin/2+fin/32} rf_pk=0.02
+vrf_p rfs_p mix sin(0 {rf_pk} {rf_hz})
+vrf_n rfs_n mix sin(0 {-rf_pk} {rf_hz})
+rrf_p rfs_p rf_p 25
+rrf_n rfs_n rf_n 25
+
+* I and Q quads on the one RF node, as the receiver has them
+xmix_i lo_i_p lo_i_n rf_p rf_n if_ip if_in 0 mixer_quad
+xmix_q lo_q_p lo_q_n rf_p rf_n if_qp if_qn 0 mixer_quad
+xload_i if_ip if_in mix 0 if_load
+xload_q if_qp if_qn mix 0 if_load
+
+* reference pair: ideal 50% square LOs from vmix to vdd, 20 ps edges, 50 ohm, Q ref_angle_deg late
+.param lo_period={2/fin} lo_edge=20p ref_angle_deg=90
+vref_ip gs_ip 0 pulse({vmix} {vdd} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+vref_in gs_in 0 pulse({vdd} {vmix} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+vref_qp gs_qp 0 pulse({vmix} {vdd} {lo_period*ref_angle_deg/360} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+vref_qn gs_qn 0 pulse({vdd} {vmix} {lo_period*ref_angle_deg/360} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+rref_ip gs_ip ref_lo_ip 50
+rref_in gs_in ref_lo_in 50
+rref_qp gs_qp ref_lo_qp 50
+rref_qn gs_qn ref_lo_qn 50
+
+* the reference pair's own RF source and IF loads, twins of the receiver's
+vref_rf_p rrs_p mix sin(0 {rf_pk} {rf_hz})
+vref_rf_n rrs_n mix sin(0 {-rf_pk} {rf_hz})
+rref_rf_p rrs_p ref_rf_p 25
+rref_rf_n rrs_n ref_rf_n 25
+xref_i ref_lo_ip ref_lo_in ref_rf_p ref_rf_n ref_ip ref_in 0 mixer_quad
+xref_q ref_lo_qp ref_lo_qn ref_rf_p ref_rf_n ref_qp ref_qn 0 mixer_quad
+xref_load_i ref_ip ref_in mix 0 if_load
+xref_load_q ref_qp ref_qn mix 0 if_load
 
 * differential kick on both tanks, since a symmetric circuit never leaves its balance
 .ic v(xdut.ti_p)={vdd+0.025} v(xdut.ti_n)={vdd-0.025}

@@ -18,6 +18,7 @@ import adler  # noqa: E402
 import measure  # noqa: E402
 
 PAIRS = [(0, 31), (31, 0), (16, 16), (8, 24), (24, 8)]
+K_PAIR = (8, 24)
 CHANNELS_GHZ = (4.80, 4.88, 4.96)
 MAX_RUNS = 20
 JOBS = 4
@@ -213,6 +214,37 @@ def fit_points(pairs, edge_points, low, high):
     return {"table": table, "lock": lock, "k": k, "swing_residual": residual, "swings": swings}
 
 
+def phase_k(pairs, lock):
+    """Injection ratio that puts the closed-form difference of K_PAIR on the transistors' own.
+
+    The swing law overstates K when the oscillator's amplitude is not held by its tail
+    current (0.43 to 0.47 against 0.31 at ff), so the law's shape is taken from one phase
+    point in the middle of the tuning range, and the extreme pairs test it.
+    """
+    found = [pair for pair in pairs if (pair["fine_i"], pair["fine_q"]) == K_PAIR]
+    if len(found) != 1 or not found[0]["locked"]:
+        raise BenchError(f"no locked transistor run of the pair {K_PAIR} to fix K")
+    pair = found[0]
+
+    def miss(k):
+        model = adler.phase_difference_deg(pair["fc"], (pair["f0_i"], *lock["i"]), (pair["f0_q"], *lock["q"]), k)
+        if model is None:
+            raise BenchError(f"the closed form leaves {K_PAIR} unlocked at K = {k:.3f}")
+        return wrapped(model - pair["diff_deg"])
+
+    # Bisect on K, since the closed form's reach grows with it
+    low, high = 0.05, 0.9
+    if miss(low) * miss(high) > 0:
+        raise BenchError(f"no K from {low} to {high} meets the transistors' {pair['diff_deg']:.2f} deg at {K_PAIR}")
+    for _ in range(50):
+        middle = (low + high) / 2
+        if miss(middle) * miss(low) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def lock_margin(bands_ghz, table, lock):
     """Least room inside the lock range at fine codes 0 and 31 on every channel, as a fraction of f0.
 
@@ -292,7 +324,9 @@ def main():
 
     fit = fit_points(pairs, upper_points + lower_points, low, high)
     lock = fit["lock"]
-    k = fit["k"]
+    fit["k_swing"] = fit.pop("k")
+    k = fit["k"] = phase_k(pairs, lock)
+    print(f"K = {k:.4f} from the pair {K_PAIR}, {fit['k_swing']:.4f} from the swings", flush=True)
 
     # Model against transistors at each pair, the model taking each run's own f0
     errors = []
@@ -329,6 +363,7 @@ def main():
         ("band", band),
         ("runs", simulator.runs),
         ("k", k),
+        ("k_swing", fit["k_swing"]),
         ("swing_fit_residual", fit["swing_residual"]),
         ("lock_above_pct", 100 * lock["i"][0]),
         ("lock_below_pct", 100 * lock["i"][1]),

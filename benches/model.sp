@@ -5,6 +5,8 @@
 .include ../spice/ditphase.spice
 .include fixture.spice
 .param search=0 carrier_delay=30n
+* coils uncoupled, because the model describes each divider alone
+.param coil_k=0
 
 .control
 set num_threads=1

@@ -34,17 +34,13 @@ xfine_i fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 vdd code_drive code={fine_i}
 xfine_q fine_q0 fine_q1 fine_q2 fine_q3 fine_q4 vdd code_drive code={fine_q}
 
 * the top level of ditphase, written out so that the test source reaches the I tank
-xbias ibias vtail vcasc vquad vbuf vdd 0 bias
+vmix mix 0 0.5
+xbias ibias mix vtail vcasc vquad vbuf vgate vdd 0 bias
 xdividers ti_p ti_n tq_p tq_n vdd 0 carrier_p carrier_n vtail vcasc vquad band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4 dividers
-xcoil_i ti_p ti_n vdd coil
-xcoil_q tq_p tq_n vdd coil
-xbuf_i ti_p ti_n lo_i_p lo_i_n vbuf vtail vcasc vdd 0 cml_buffer
-xbuf_q tq_p tq_n lo_q_p lo_q_n vbuf vtail vcasc vdd 0 cml_buffer
-cwire_ti_p ti_p 0 30f
-cwire_ti_n ti_n 0 30f
-cwire_tq_p tq_p 0 30f
-cwire_tq_n tq_n 0 30f
+xcoils ti_p ti_n tq_p tq_n vdd 0 coil_pair kiq=0.001
+xbuf_i ti_p ti_n lo_i_p lo_i_n vbuf vtail vgate vdd 0 cml_buffer
+xbuf_q tq_p tq_n lo_q_p lo_q_n vbuf vtail vgate vdd 0 cml_buffer
 cwire_lo_i_p lo_i_p 0 20f
 cwire_lo_i_n lo_i_n 0 20f
 cwire_lo_q_p lo_q_p 0 20f

@@ -13,7 +13,8 @@ save v(xdut.ti_p) v(xdut.ti_n) v(xdut.tq_p) v(xdut.tq_n)
 * quad drain nodes as the schematic and the extracted netlist name them; the absent ones are ignored
 save v(xdut.xdividers.xi.s) v(xdut.xdividers.xi.sd) v(xdut.xdividers.xq.s) v(xdut.xdividers.xq.sd)
 save v(xdut.xdividers.xi_s) v(xdut.xdividers.xi_sd) v(xdut.xdividers.xq_s) v(xdut.xdividers.xq_sd)
-save i(v.xdut.xcoil_i.vtap) i(v.xdut.xcoil_q.vtap)
+save i(v.xdut.xcoils.vtap_i) i(v.xdut.xcoils.vtap_q)
+save v(rfs_p) v(rfs_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(ref_ip) v(ref_in) v(ref_qp) v(ref_qn)
 tran 5p 50n
 
 * quad drain potentials, pair side against dump side, over the last 20 ns
@@ -22,8 +23,8 @@ source quad_probe.ctl
 * DC share of each tail that reaches the cross pair, through its coil's centre tap
 let pair_i_avg = -1
 let pair_q_avg = -1
-let coil_i = i(v.xdut.xcoil_i.vtap)
-let coil_q = i(v.xdut.xcoil_q.vtap)
+let coil_i = i(v.xdut.xcoils.vtap_i)
+let coil_q = i(v.xdut.xcoils.vtap_q)
 meas tran pair_i_avg avg coil_i from=30n to=50n
 meas tran pair_q_avg avg coil_q from=30n to=50n
 let pair_share_i_pct = 1e5*pair_i_avg/$tail_xi_ma
@@ -54,9 +55,15 @@ let carrier = v(src_p) - v(src_n)
 let lo_i = v(lo_i_p) - v(lo_i_n)
 let lo_q = v(lo_q_p) - v(lo_q_n)
 let supply = -i(vvdd)
+let rf = v(rfs_p) - v(rfs_n)
+let if_i = v(if_ip) - v(if_in)
+let if_q = v(if_qp) - v(if_qn)
+let ref_i = v(ref_ip) - v(ref_in)
+let ref_q = v(ref_qp) - v(ref_qn)
+let gate_cm = (v(lo_i_p) + v(lo_i_n) + v(lo_q_p) + v(lo_q_n))/4
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata quadrature.dat carrier lo_i lo_q supply tank_i tank_q
+wrdata quadrature.dat carrier lo_i lo_q supply tank_i tank_q rf if_i if_q ref_i ref_q gate_cm
 .endc
 .end

@@ -10,14 +10,15 @@ tail is a switching quad that steers the whole tail current with the carrier,
 so switching sets the injection ratio and not device size. A 2-bit band code
 and two 5-bit fine codes tune the tanks with MIM banks. Detuning the two tanks
 in opposite directions with the fine codes trims the angle, and so the
-receiver's image rejection. CML buffers drive a passive mixer quad per output
-pair.
+receiver's image rejection. CML buffers drive the gates of a passive mixer
+quad per output pair through coupling capacitors, onto a gate bias that
+follows the switches' threshold above the mixer's common mode.
 
 ::
 
   carrier_p/n ──┬──────────────► ilfd I ── coil I ── cml_buffer I ──► lo_i_p/n
    (50 ohm)     └──(swapped)───► ilfd Q ── coil Q ── cml_buffer Q ──► lo_q_p/n
-  ibias ─► bias ── vtail, vcasc, vquad ─► both ilfd      vbuf ─► both buffers
+  ibias, vmix ─► bias ── vtail, vcasc, vquad ─► both ilfd    vbuf, vgate ─► both buffers
   band1, band0 ─► both ilfd      fine_i4..0 ─► ilfd I      fine_q4..0 ─► ilfd Q
 
 Operating conditions
@@ -40,8 +41,12 @@ Operating conditions
    * - Corners signed off
      - tt, 27 C, 1.80 V; ss, -40 C, 1.71 V, high R and C; ff, 85 C, 1.89 V,
        low R and C
+   * - Mixer common mode
+     - 0.4 to 0.6 V on ``vmix``
+   * - Coils
+     - the geometry and spacing of the section on coils
    * - Supply current
-     - 10.4 mA at tt while locked
+     - 11.9 mA at tt while locked
 
 Ports
 -----
@@ -67,10 +72,15 @@ Ports
    * - fine_i4 to fine_i0, fine_q4 to fine_q0
      - input
      - static, 0 or vdd, one 5-bit code per divider
+   * - vmix
+     - input
+     - the mixer's common mode, the DC level of its RF and IF nodes, 0.4 to
+       0.6 V; it sinks 100 uA
    * - lo_i_p, lo_i_n, lo_q_p, lo_q_n
      - output
-     - CML pairs, each loading a passive mixer quad of four nfet_01v8 gates
-       (W 16 um, L 0.15 um)
+     - mixer gate nodes, each AC-coupled from a CML buffer and biased on
+       ``vgate``; each pair drives one passive mixer quad of four nfet_01v8
+       gates (W 16 um, L 0.15 um)
 
 Use
 ---
@@ -85,13 +95,100 @@ phase difference by about 0.7 to 1.2 degrees, depending on the corner. Both
 outputs stay locked at the extreme pairs and at equal codes on all three
 channels at every corner.
 
+A carrier dropout can make one divider relock in its other state, which
+inverts the quadrature sign, so the receiver keeps the image and rejects the
+wanted channel. Every figure of this datasheet reads the same angle modulo 180
+degrees after such a slip. Resolve the sign again after every carrier loss,
+band change or channel change.
+
+Driving the mixer
+-----------------
+
+The coupling capacitors and the gate bias are on the LO side, inside
+ditphase. Each ``lo`` pin is a mixer gate node: the buffer drain reaches it
+through a 0.5 pF MIM (16 x 16 um, bottom plate on the buffer side), and a
+5.3 kohm res_high_po biases it from ``vgate``. Connect the four gates of
+each quad to their pins and add no bias of your own. ``vgate`` is the
+gate-source voltage of a replica of one switch finger (nfet_01v8, W 8 um,
+L 0.15 um) at 100 uA, with its source on ``vmix``, so the gates sit about
+one threshold above the mixer's common mode at every corner and follow it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - mixer common mode expected on ``vmix``
+     - 0.4 to 0.6 V (0.5 V nominal), the DC level of the mixer's RF and IF
+       nodes; the source must sink 100 uA
+   * - gate bias ``vgate`` above ``vmix``
+     - 0.83 V at tt, 0.90 V at ss, 0.76 V at ff
+   * - LO at the gates, peak differential
+     - 782 mV at ff to 940 mV at ss at the least, across the tuning pairs
+   * - conversion gain of each quad against an ideal-LO twin
+     - +0.16 dB (ss) to +0.45 dB (ff) at equal codes, at most +0.67 dB at
+       the tuning pairs, and at most +0.51 dB with vmix at 0.4 or 0.6 V
+
+The ideal-LO twin is a reference pair of quads driven by 50% square waves
+from ``vmix`` to vdd, 20 ps edges, behind 50 ohm, 90 degrees apart, on its own
+50 ohm RF source and IF loads of 1 kohm and 0.5 pF. Two 50% quads on one RF
+node load each other, and unevenly away from quadrature: at the extreme
+tuning pairs (54.6 and 124.6 degrees apart at ss) their gains differ by
+0.34 dB with this LO and by 0.31 dB with the ideal one driven at the same
+angles, against at most 0.006 dB at equal codes.
+
+Coils
+-----
+
+The two coils stand outside the drawn core, side by side above it. The
+benches model each as a lumped centre-tapped coil with a Q of 8 at 2.44 GHz,
+its own capacitance to substrate, and a lead from the core's tank port, with
+a differential coupling between the two coils. These are the values that the
+design assumes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Assumed
+   * - coil
+     - octagonal, 3 turns on met5, 308 um outside, 10 um wide, 2 um spacing
+   * - inductance, differential
+     - 4.69 nH by summing partial inductances (the model's value), 4.84 nH by
+       the current-sheet expression
+   * - capacitance to substrate
+     - 64 fF on each end (a third of each half's 191 fF)
+   * - centre spacing of the two coils
+     - at least 902 um (5.86 radii)
+   * - coupling between the coils at that spacing
+     - 0.10%, either sign (the sign follows the winding sense)
+   * - lead, core to coil
+     - two met5 lines 450 um long, 20 um wide at a 30 um pitch: 0.32 nH
+       loop, 0.65 ohm (29 mohm per square) and 92 fF each
+
+``scripts/coil_coupling.py`` gives these from the geometry. It sums the
+partial inductances of the coil's segments by Neumann's formula and checks
+the result against the current-sheet expression of *Simple accurate
+expressions for planar spiral inductances* (within 3.1% here), and it takes
+the capacitances from Magic's met5 extraction values. Magic extracts no
+inductance, so the inductances come from this script alone. The coil and its
+lead together make 5.0 nH, as the lumped coil of the signed-off circuit did,
+and the core's fixed MIMs were cut from 9.98 to 9.2 um to make room for the
+coils' own and the leads' capacitance, so the bands stay where they were.
+
+The coupling pulls the angle by about 0.5 degrees at 0.1% and splits the two
+tanks' losses by about kQ, which the limiting buffers and hard-switched quads
+keep out of the gain match. ``make coupling`` records the error against the
+coupling at tt (see the README).
+
 Results
 -------
 
 Every figure below comes from one ``signoff run signoff/ditphase.toml`` of
 this release, which simulates the drawn ``dividers`` cell as extracted (with
 capacitance) together with the bias block, the buffers, the top level and the
-coils from their schematics. The worst value over the three corners is shown.
+coil pair from their schematics, with the coils coupled by 0.1% and the
+receiver's mixer quads on the outputs. The worst value over the three corners is shown.
 The model row compares the phase-domain model, fitted at each corner from
 transistor runs of the same extracted circuit, with those transistors.
 
@@ -105,82 +202,85 @@ transistor runs of the same extracted circuit, with those transistors.
      - Source
    * - lock at 4.80, 4.88 and 4.96 GHz, drift over the last 20 ns
      - under 1 deg
-     - 0.195 deg
+     - 0.084 deg
      - ss_m40C_1v71, 4.80 GHz
      - extracted
-   * - untrimmed quadrature error, fine codes 16 and 16, 4.88 GHz
+   * - untrimmed quadrature error, equal fine codes, 4.88 GHz
      - within 3 deg
-     - -0.004 deg
-     - ff_85C_1v89
+     - -0.533 deg
+     - tt_27C_1v80
      - extracted
-   * - untrimmed quadrature error, mean plus and minus 3 sigma of 30 mismatch
-       samples
+   * - untrimmed quadrature error, mean plus and minus 3 sigma, 30 samples
      - within 6 deg
-     - +1.20 deg (-1.12 deg)
+     - +0.38 deg (-1.28 deg)
      - tt_27C_1v80
      - extracted, mismatch
-   * - phase difference at the fine-code pair that lowers it, (0, 31) or
-       (31, 0)
+   * - phase difference at the pair that lowers it, (0, 31) or (31, 0)
      - at most 75 deg
-     - 67.1 deg
+     - 67.8 deg
      - ff_85C_1v89
      - extracted
    * - phase difference at the pair that raises it
      - at least 105 deg
-     - 112.9 deg
+     - 111.5 deg
      - ff_85C_1v89
      - extracted
    * - drift at the tuning pairs
      - under 1 deg
-     - 0.196 deg
+     - 0.088 deg
      - ss_m40C_1v71
      - extracted
-   * - phase-difference ripple under 20 mV peak at 40 MHz on vdd
+   * - phase-difference ripple, 20 mV peak at 40 MHz on vdd, largest of three pairs
      - at most 2 deg
-     - 0.077 deg
-     - ss_m40C_1v71
+     - 0.076 deg
+     - ff_85C_1v89
      - extracted
-   * - least LO swing at the mixer gates across codes, peak differential
+   * - least LO swing at the mixer gates across codes
      - at least 250 mV
-     - 381 mV
+     - 782 mV
      - ff_85C_1v89
      - extracted
    * - I to Q swing imbalance across codes
      - within 1 dB
-     - 0.29 dB
-     - ff_85C_1v89
+     - 0.50 dB
+     - tt_27C_1v80
      - extracted
    * - supply current while locked
      - at most 14 mA
-     - 10.44 mA
+     - 11.91 mA
      - tt_27C_1v80
      - extracted
    * - model against transistors, phase difference at five fine-code pairs
      - within 4 deg
-     - 2.69 deg
-     - ff_85C_1v89
+     - 0.84 deg
+     - ss_m40C_1v71
      - model against extracted
    * - stretch: lock at 4.70 and 5.06 GHz
      - under 1 deg
-     - 0.24 deg
+     - 0.082 deg
      - ss_m40C_1v71, 5.06 GHz
      - extracted
    * - stretch: untrimmed quadrature error
      - within 1.5 deg
-     - -0.004 deg
-     - ff_85C_1v89
+     - -0.533 deg
+     - tt_27C_1v80
      - extracted
 
 The same run holds the design to its own rows, which are listed with their
 figures in the README. The one that the model feeds is the lock margin: the
 least distance between the detuning at fine code 0 or 31 and the edge of the
-lock range, on the three channels, is 0.72% of f0 (ss_m40C_1v71, 4.96 GHz,
-fine code 31) against at least 0.7%.
+lock range, on the three channels, is 0.72% of f0 (ss_m40C_1v71, 4.80 GHz,
+fine code 31) against at least 0.7%. The rows on the mixer hold each quad
+within 0.67 dB of its ideal-LO twin, the I to Q gain within 0.006 dB at equal
+codes and the image rejection at 45.8 dB or more with the coils coupled by
+0.1% in either sign. One own row is open: the I to Q gain match at the
+extreme tuning pairs, 0.34 dB at ss against 0.1 dB, which the receiver's
+mixer itself sets (see Driving the mixer).
 
 The drawn core is signed off on its own by ``signoff run
 signoff/dividers.toml``: no DRC violation in the KLayout deck or Magic's full
-rules, 282 devices and 23 ports matched by LVS, 41,378 um² (459 x 90 um), and
-a core quadrature error of -0.005 deg at worst.
+rules, 282 devices and 23 ports matched by LVS, 41,167 um², and a core
+quadrature error of -0.49 deg at worst with the coils coupled by 0.1%.
 
 Phase difference against the fine codes
 ---------------------------------------
@@ -190,9 +290,9 @@ Phase difference against the fine codes
 The lines are the model along the pairs (c, 31 - c) at 4.88 GHz, the dots the
 transistor runs of the model bench at the five compared pairs, and the crosses
 the model at those same pairs. The dashed lines are the 75 and 105 degree
-limits of the extreme pairs. The transistors reach 53.7 and 126.3 degrees at
-ss, 62.9 and 117.1 at tt, and 67.1 and 112.9 at ff, because the fine range
-follows the MIM corner (3.84%, 3.21% and 2.50% of f0).
+limits of the extreme pairs. The transistors reach 55.0 and 125.0 degrees at
+ss, 63.0 and 117.0 at tt, and 68.1 and 111.9 at ff, because the fine range
+follows the MIM corner (3.83%, 3.20% and 2.48% of f0).
 
 Lock range
 ----------
@@ -216,21 +316,21 @@ one-sided lock range measured at fine code 16 is:
    * - tt_27C_1v80
      - 1
      - 2.478 GHz
-     - 4.13%
-     - 4.94%
-     - 3.21%
+     - 4.43%
+     - 5.08%
+     - 3.20%
    * - ss_m40C_1v71
      - 0
-     - 2.438 GHz
-     - 4.25%
-     - 5.29%
-     - 3.84%
+     - 2.452 GHz
+     - 4.45%
+     - 5.33%
+     - 3.83%
    * - ff_85C_1v89
      - 3
-     - 2.447 GHz
-     - 4.12%
-     - 4.64%
-     - 2.50%
+     - 2.434 GHz
+     - 4.28%
+     - 4.76%
+     - 2.48%
 
 Bands
 -----
@@ -258,24 +358,24 @@ the band that each channel selects, half the carrier of that channel.
      - 2.380
      - 2.301
      - band 2, -0.85%
-     - band 1, +1.42%
+     - band 1, +1.43%
      - band 1, -0.22%
    * - ss_m40C_1v71
-     - 2.435
-     - 2.338
-     - 2.245
-     - 2.169
-     - band 0, +1.45%
-     - band 0, -0.21%
-     - band 0, -1.82%
+     - 2.449
+     - 2.351
+     - 2.257
+     - 2.179
+     - band 0, +2.03%
+     - band 0, +0.36%
+     - band 0, -1.25%
    * - ff_85C_1v89
-     - 2.723
-     - 2.622
-     - 2.524
-     - 2.443
-     - band 3, +1.81%
-     - band 3, +0.14%
-     - band 3, -1.47%
+     - 2.707
+     - 2.607
+     - 2.511
+     - 2.431
+     - band 3, +1.29%
+     - band 3, -0.38%
+     - band 2, +1.26%
 
 Frequencies are in GHz, and the offset is the band's free-running frequency
 against half the carrier.
@@ -328,30 +428,30 @@ the carrier's phase noise reaches the outputs 6 dB lower.
      - Suppression, 1 MHz
      - Added by the divider, locked, 1 MHz
    * - tt_27C_1v80
-     - 605 ohm
-     - 7.58
-     - 553 mV
-     - -118.4 dBc/Hz
-     - -40.2 dB
-     - -158.6 dBc/Hz
+     - 575 ohm
+     - 7.16
+     - 536 mV
+     - -117.9 dBc/Hz
+     - -40.8 dB
+     - -158.7 dBc/Hz
    * - ss_m40C_1v71
-     - 598 ohm
-     - 7.62
-     - 540 mV
-     - -119.6 dBc/Hz
-     - -40.3 dB
+     - 571 ohm
+     - 7.21
+     - 536 mV
+     - -119.2 dBc/Hz
+     - -40.7 dB
      - -159.9 dBc/Hz
    * - ff_85C_1v89
-     - 573 ohm
-     - 7.26
-     - 516 mV
-     - -117.1 dBc/Hz
-     - -40.1 dB
-     - -157.1 dBc/Hz
+     - 542 ohm
+     - 6.85
+     - 488 mV
+     - -116.4 dBc/Hz
+     - -40.4 dB
+     - -156.7 dBc/Hz
 
 At 1 MHz offset the LO's phase noise is therefore that of the carrier less
-6 dB for any carrier noisier than about -151 dBc/Hz. The idle tank resonates
-about 1.7% above the oscillating f0 at tt, because the unbiased devices'
+6 dB for any carrier noisier than about -151 dBc/Hz. The tank Q includes the
+leads' loss. The idle tank resonates about 1.5% above the oscillating f0 at tt, because the unbiased devices'
 capacitance differs, and flicker upconversion, tail noise and the buffers'
 own noise are left out of the estimate.
 
@@ -375,8 +475,8 @@ centre of the lock range less one.
 
 ``model/ilfd_adler.va`` holds theta on a 1 F node, because OpenVAF integrates
 only through ``ddt``, and takes the free-running frequency at the fine code,
-the one-sided lock range above and below f0 and the swing ratio at the centre
-as parameters. The measured lock range differs on the two sides by up to 1%
+the one-sided lock range above and below f0 and the swing ratio at the centre,
+1 + K, as parameters. The measured lock range differs on the two sides by up to 1%
 of f0, so the model takes the Q of each side from that side's edge.
 ``model/quadrature.sp`` places an I and a Q instance, the latter with its
 injection 180 degrees away, and prints their phase difference modulo 180.
@@ -394,51 +494,58 @@ transistor runs of the extracted circuit, four at a time with one thread each:
    same form, for the one-sided lock range. The edge is known to 0.1% of the
    carrier.
 
-K comes from the locked to free-running tank swing of every locked run, by
-least squares on 1 + K cos(theta). The model then runs at the five pairs with
-each run's own free-running frequencies and is compared with the transistors.
+K is the injection ratio that puts the closed form's phase difference at the
+pair (8, 24) on the transistors' own. The model then runs at the five pairs
+with each run's own free-running frequencies and is compared with the
+transistors, so the extreme pairs (0, 31) and (31, 0), which sit at 0.6 to 0.8
+of the lock range, test the law's shape away from the point that fixed it.
+The coils are uncoupled in these runs, because the model describes each
+divider alone. The bench still fits K to the locked to free-running tank
+swings, by least squares on 1 + K cos(theta), and prints that figure as
+``k_swing``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - K
-     - Swing fit, rms
+     - K from (8, 24)
+     - K from the swings
      - (0, 31) transistors / model
      - (8, 24)
      - (24, 8)
      - (31, 0)
      - Largest difference
    * - tt_27C_1v80
-     - 0.39
-     - 0.14
-     - 117.08 / 118.76
-     - 103.91 / 104.34
-     - 76.07 / 75.66
-     - 62.92 / 61.24
-     - 1.68 deg
-   * - ss_m40C_1v71
+     - 0.38
      - 0.41
-     - 0.15
-     - 126.27 / 125.98
-     - 108.87 / 108.65
-     - 71.12 / 71.35
-     - 53.71 / 54.02
-     - 0.30 deg
+     - 116.97 / 117.56
+     - 103.77 / 103.77
+     - 76.22 / 76.23
+     - 63.02 / 62.44
+     - 0.59 deg
+   * - ss_m40C_1v71
+     - 0.46
+     - 0.39
+     - 125.01 / 125.85
+     - 108.05 / 108.05
+     - 71.95 / 71.95
+     - 54.98 / 54.15
+     - 0.84 deg
    * - ff_85C_1v89
-     - 0.44
-     - 0.13
-     - 112.86 / 115.55
-     - 101.69 / 102.88
-     - 78.30 / 77.12
-     - 67.13 / 64.45
-     - 2.69 deg
+     - 0.30
+     - 0.47
+     - 111.88 / 111.62
+     - 101.11 / 101.11
+     - 78.88 / 78.89
+     - 68.11 / 68.38
+     - 0.26 deg
 
-The fitted K lies near 0.4, below the 2/pi that ideal switching of the quad
-would give. The swing law
-fits the runs to about 0.14 rms, since the swing also rises with frequency
-across the lock range, so K from the swings is an estimate of the phase's K.
-At ff the model overstates the reach at the extreme pairs by 2.7 degrees.
+K lies between 0.30 and 0.46, below the 2/pi that ideal switching of the quad
+would give. The swing law fits the runs to about 0.13 rms, since the swing
+also rises with frequency across the lock range, and its K runs the other way
+over the corners (0.47 at ff, where the phase gives 0.30, and 0.39 at ss against 0.46), because the
+oscillator's amplitude there is not held by its tail current. A model with K
+from the swings overstated the extreme pairs by 4.4 degrees at ff.
 
 What this kit changed in the published divider
 ----------------------------------------------
@@ -488,6 +595,20 @@ and an on-chip balun divider.
        2/pi of ideal switching, and the lock range falls below the plan's 5%.
        The band offset plus the fine detuning stays at least 0.72% inside it
        on every channel.
+   * - buffers AC-coupled onto the mixer gates, with a gate bias from a
+       replica of one switch finger above the mixer's common mode
+     - a CML level that the buffer sets cannot switch an nfet_01v8 passive
+       mixer at all three corners, and the switch threshold moves by 0.14 V
+       over them
+   * - buffer loads of 400 ohm and a tail without a cascode, with MIMs from
+       each gate to the opposite drain
+     - the gates must swing about 0.9 V peak differential, and the drains'
+       larger swing would load the tank through the pair's Cgd in step with
+       the tank's own swing
+   * - coils 902 um apart with 20 um leads, and the fixed tank MIMs cut to
+       9.2 um
+     - a 1% coupling between the coils moves the angle by 6 degrees, and the
+       coils' and leads' own capacitance would otherwise squeeze the bands
 
 The published divider measures 55 degrees of tuning from one core and 100
 degrees differentially, around quadrature, with a 15 to 17% lock range. This

@@ -258,3 +258,257 @@ says otherwise.
      - The vcasc branch is fed from a pfet_01v8 mirror on vdd.
      - Own row ``ibias_headroom``.
      - met: 0.82 V at ss
+
+Review of the signed-off circuit
+--------------------------------
+
+The signed-off circuit was then run as a receiver would use it, at the three
+corners and four crossings, with short decks beside the project's benches
+(E1 to E6). The status column gives the figures of the sign-off run on the
+extracted dividers, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - Every corner, 4.88 GHz, codes (16, 16): the mixer gates sit at 1.5 to
+       1.7 V and swing 0.2 to 0.25 V per side, so with the fixture's mixer at
+       vdd - 0.7 V no switch turns on, and no mixer common mode switches the
+       quads at all three corners.
+     - blocker
+     - The buffers drive the gates through 0.5 pF MIMs, each gate is biased
+       through 5.3 kohm from ``vgate``, which a replica of one switch finger
+       holds at its Vgs above the mixer common mode ``vmix``. The loads rise
+       to 400 ohm and the tails to 2.5 mA without a cascode, so the gates
+       swing about 0.9 V peak differential.
+     - Own rows ``mixer_gain``, ``mixer_gain_common_mode``,
+       ``mixer_gain_match``, ``tuning_mixer_gain`` and ``image_rejection``
+       (the receiver's quads against an ideal-LO reference pair), and the
+       swing rows, now taken at the gates.
+     - met at every corner: each quad within +0.16 to +0.45 dB of its twin at equal codes, +0.10 to +0.51 dB at vmix 0.4 and 0.6 V, at most +0.67 dB at the tuning pairs; I to Q match at most 0.006 dB at equal codes; at least 45.8 dB of image rejection; at least 782 mV at the gates. The tuning pairs' gain match is open (G1)
+   * - E2
+     - tt, carrier off: the drawn fine bank steps by 0.45 to 2.76 LSB around
+       code 7, because neighbouring bit lines couple by 28 to 38 fF.
+     - major
+     - Bit lines separated or shielded, with a steps figure at every corner.
+     - The margin work that follows this one (a steps bench on the extracted
+       core).
+     - open
+   * - E3
+     - tt, 4.88 GHz, codes (16, 16): a differential coupling of 1% between
+       the coils moves the difference by 6 degrees, and nothing limits it.
+     - major
+     - A coupled coil pair with self capacitance and leads in every bench
+       (``coil_pair``), coils spaced for at most 0.1%, and every bench at
+       +0.1% by default.
+     - Own rows ``coupled_quadrature``, ``coupled_tuning_low``,
+       ``coupled_tuning_high`` and ``image_rejection`` at -0.1% and +0.1%, and
+       the record of ``make coupling`` in the README.
+     - met at every corner at -0.1% and +0.1%: error at most 0.53 deg, tuning pairs 68.5 and 111.5 deg at worst (ff), image rejection at least 45.8 dB; the error against coupling is recorded in the README
+   * - E4
+     - tt, 4.88 GHz, codes (0, 31): a carrier dropout of 1 to 26 ns makes one
+       divider relock in its other state and inverts the quadrature sign,
+       which no figure shows.
+     - serious
+     - The datasheet tells the receiver to resolve the sign again after every
+       carrier loss, band or channel change. The trim loop stops with a flag
+       when image rejection falls below 0 dB.
+     - The datasheet's use section; the trim loop's testbench and
+       closed-loop run, which come later.
+     - datasheet done; the loop is open
+   * - E5
+     - ss_m40C_1v71, 4.96 GHz, pair (31, 0): 40 fF more on each tank node
+       unlocks the I divider, and at ss, 85 C, 1.71 V the extreme pairs unlock
+       with the carrier at 200 mV per side.
+     - major
+     - Coil capacitance in the model, bands re-centred, the lock margin
+       measured by bisection at the worst channel and code.
+     - The coil's own and lead capacitance are in ``coil_pair`` now; the
+       measured margin and the weak-carrier rows come with the margin work.
+     - the model's lock margin reads 0.72% (ss, 4.80 GHz, code 31) with the coils' capacitance in the model; the bisection at codes 0 and 31 and the weak carrier are open
+   * - E6
+     - tt, 4.80 GHz: the model misses the transistors by 4.67 degrees when
+       another band is scaled from the fitted one, and by 4.06 degrees at ff
+       near the lock edge.
+     - major
+     - f0 and lock range taken in each channel's band, and a phase law
+       fitted near the lock edge.
+     - The margin work's model row at the edge channels.
+     - open
+   * - E7
+     - Smaller points: the fixture's comment on vmix was wrong, the failures
+       note gave the fine unit as 1.6 um, bias.sch and ilfd.sch stated
+       figures that the drawn core no longer gives, and the band search
+       measures while the switch nodes settle (about 3 MHz low at tt).
+     - minor
+     - The fixture's mixer section is rewritten, the failures note and the
+       schematic notes give the drawn core's figures (quad sources 0.35 V
+       above mid at tt, fine range 3.2% at tt).
+     - Reading the files.
+     - mended, except the band search's settling, which the band re-centring
+       of the margin work takes up
+
+Review of the plan for the receiver
+-----------------------------------
+
+The receiver part of the plan was read by one reviewer with only the
+specification, the plan and E1 to E6, working by hand (F1 to F5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - A lone reference quad is no fair measure: I and Q quads on one RF node
+       split its current, so each gives up to 6 dB less than a lone quad.
+     - blocker
+     - The reference is a whole ideal-LO I/Q pair on its own identical RF
+       source and IF loads, and each real quad is held against its twin.
+     - Own rows ``mixer_gain`` and ``tuning_mixer_gain``; the reference
+       pair's own figures (``ref_gain_i_db``, ``ref_irr_db``) in every run.
+     - met: the reference pair converts at -5.9 to -6.2 dB, each quad within +0.16 to +0.67 dB of its twin
+   * - F2
+     - ss, skews of 8 degrees: 40 dB after a trim needs the best pair and a
+       gain match, because 0.5 dB of gain error alone caps the rejection at
+       30.8 dB and the coils' coupling splits the tanks' losses.
+     - blocker for the loop
+     - I to Q gain match within 0.1 dB at equal codes and at the tuning
+       pairs, limiting buffers and strong switches, coils spaced for at most
+       0.1%; the loop re-measures its best pair and both neighbours.
+     - Own rows ``mixer_gain_match``, ``tuning_gain_match`` and
+       ``image_rejection``; the loop's rows come later.
+     - met at equal codes (0.006 dB, at least 45.8 dB); open at the extreme tuning pairs (G1); the loop is open
+   * - F3
+     - ss, 4.80 and 4.96 GHz, codes 0 and 31: a 1.2% lock margin is out of
+       reach with 4.1% band steps.
+     - blocker for the budget
+     - The 0.7% margin is kept, measured by bisection at the worst channel
+       and code; a 3 dB weak-carrier row holds the trim's working range.
+     - The margin work.
+     - open
+   * - F4
+     - ff, 4.80 GHz, extreme pairs at 0.6 to 0.7 of the lock range: fitting
+       per band does not mend a K taken from the swings.
+     - major
+     - The law's shape fitted to one near-edge transistor phase point.
+     - The margin work's model row.
+     - open
+   * - F5
+     - The closed trim loop takes 6 to 9 CPU minutes a corner on the
+       extracted core, and a dropout case with a restart twice that.
+     - major, estimate
+     - A faster loop clock with a scaled settle count, one closed loop a
+       corner in CI, the rest against the model.
+     - The trim loop's bench times in the README.
+     - open
+
+Review of the receiver change
+-----------------------------
+
+The change for the receiver (coupling capacitors and gate bias on the LO
+side, a ``vmix`` input, the buffer's swing, level and current, the mixer
+fixture and the coil pair) was written up and handed, with the
+specification, to one reviewer with no part in it. It rebuilt the LO chain
+from that text on the real bias block and ran 20 short decks of its own at
+the corners and crossings (G1 to G8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - tt, I and Q drives 67 degrees apart: the two quads on one RF node
+       differ in gain by 0.27 dB, against 0.001 dB at 90 degrees, because
+       their overlap is uneven away from quadrature.
+     - major
+     - None in the LO: the row stays as asked and is open with three
+       recorded attempts. The ideal-LO reference pair driven at the same
+       angles shows the same mismatch.
+     - Own row ``tuning_gain_match``; the reference pair at the extreme
+       angles (``ref_angle_deg``); ``doc/failures.rst``.
+     - open, out of reach: 0.339 dB at ss against 0.309 dB for the reference at the same angles; three attempts in doc/attempts
+   * - G2
+     - ff, gate bias 0.1 V low: the quad gains 1.19 dB over its twin, past a
+       two-sided 1 dB row, because a softer LO overlaps less than the
+       reference's square.
+     - major
+     - The row stays two-sided as asked. The gate bias takes the replica's
+       Vgs at 100 uA, which puts every corner between +0.1 and +0.7 dB, and
+       the common-mode range is run at both ends.
+     - Own rows ``mixer_gain``, ``mixer_gain_common_mode`` and
+       ``tuning_mixer_gain``.
+     - met: +0.16 to +0.45 dB at the corners, at most +0.51 dB at vmix 0.4 and 0.6 V, at most +0.67 dB at the tuning pairs
+   * - G3
+     - vgate - vmix is 0.828 V at tt, 0.906 V at ss and 0.760 V at ff, so
+       the overdrive at the LO crossing differs by 0.14 V over corners.
+     - major
+     - A replica at 25 uA was tried and raised the gain past the 1 dB row
+       at ss (see G1's third attempt). The 100 uA replica stays, and the
+       gain rows hold its spread at every corner.
+     - Own rows ``mixer_gain`` and ``tuning_mixer_gain`` at every corner.
+     - vgate - vmix is 0.825 V at tt, 0.901 V at ss and 0.759 V at ff; the gain rows are met at every corner
+   * - G4
+     - ss, -40 C, 1.71 V, vmix 0.9 V: the replica's pfet mirror leaves
+       saturation, its current falls to 5.7 uA and vgate sits 0.1 V low.
+     - major
+     - The datasheet gives vmix a range of 0.4 to 0.6 V, and the gain row
+       runs at both ends at every corner.
+     - Own row ``mixer_gain_common_mode``.
+     - met at both ends of 0.4 to 0.6 V at every corner (+0.51 dB at worst, ff, 0.4 V); not run outside that range
+   * - G5
+     - 40 dB of image rejection needs eps² + phi² at most 0.02², so a 0.15%
+       coupling (0.9 degrees) beside 0.1 dB of gain error leaves no room.
+     - major
+     - Coils spaced for 0.1% (902 um between centres), every bench at +0.1%
+       by default, the rows at both signs.
+     - Own rows ``image_rejection``, ``coupled_quadrature``,
+       ``coupled_tuning_low`` and ``coupled_tuning_high``, and ``make
+       coupling``.
+     - met: at least 45.8 dB (tt, +0.1%), error within 0.53 deg at both signs
+   * - G6
+     - The 20 kohm gate resistors and 0.58 pF give 11.6 ns, so an abrupt LO
+       start leaves a residue (0.17 dB, 39.9 dB) in a 13 ns window.
+     - minor
+     - Gate resistors of 5.3 kohm (about 3 ns), and a row on the gates'
+       mean level.
+     - Own row ``gate_settled`` (mean gate level over the last IF period
+       against the one before, within 5 mV).
+     - met: at most 0.38 mV
+   * - G7
+     - The change's figures were off: vbuf is 1.21 to 1.30 V, not 1.0 V, the
+       gate swing 0.93 to 0.96 V peak differential, and the buffer's Miller
+       load moves each tank by about -0.28%.
+     - minor
+     - The datasheet gives the simulated levels, and the bands were centred
+       again with the new buffer.
+     - Every row, on the extracted dividers; the band table in the README.
+     - vbuf 1.16 to 1.33 V; bands within 0.02% of the signed-off ones at tt; every row but G1's met
+   * - G8
+     - The coil model left out the leads' loss (about 1 ohm a line, Q from
+       8 to 6.8) and took 40 fF of self capacitance against 40 to 65 fF
+       from the geometry.
+     - minor
+     - Leads of 20 um met5 (0.65 ohm a line), the self capacitance from
+       the geometry (64 fF a node), and the core's fixed MIMs cut from 9.98
+       to 9.2 um so that the tank keeps its capacitance and the band plan.
+     - ``scripts/coil_coupling.py`` and its tests; every row.
+     - met: 0.65 ohm leads, locked tank swing at least 725 mV (744 mV before), every row but G1's met

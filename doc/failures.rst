@@ -40,8 +40,11 @@ With a 2 x 2 um fine unit the tuning bench lost lock at both extreme pairs
 (drift over 550 degrees). Free-running runs gave 2.584 GHz at code 0 and
 2.399 GHz at code 31, a 7.6% range, while an AC estimate had given 4.5%. With
 a band offset of 1.6% the most detuned divider sat 5.9% from the carrier,
-beyond the 5.1% lock range. The unit is now 1.6 x 1.6 um, and the tuning
-bench locks at every corner.
+beyond the 5.1% lock range. The unit was cut to 1.6 x 1.6 um, which locked
+the tuning bench at every corner on the schematic but which the kit's Magic
+generator cannot draw (its least MIM side is 2 um). The drawn unit is three
+MIMs, a 2.1 um square from each tank node and a 2 um square across the
+switch, so the step is a MIM ratio.
 
 Control-language traps in the band search
 -----------------------------------------
@@ -179,3 +182,139 @@ runs, which brings in points near the centre on both dividers and gives
 1.68, 0.30 and 2.69 degrees from the same runs. The swing law still leaves
 about 0.13 rms, so K from the swings is an estimate of the phase's K and the
 model's error stays at one to three degrees.
+
+The signed-off LO could not switch the receiver's mixer
+-------------------------------------------------------
+
+With the fixture's quads biased and fed as a receiver does it (mixer common
+mode 0.5 V, one 50 ohm RF source for both quads, 1 kohm and 0.5 pF IF
+loads), the signed-off circuit converted at -13.35 dB against -6.11 dB for
+the ideal-LO reference pair (``signoff sim signoff/ditphase.toml quadrature
+--corner tt_27C_1v80``, extracted dividers). Its gates sat at 1.6 V and swung
+0.19 V per side, so every switch stayed on. The buffers now drive the gates
+through 0.5 pF MIMs onto a gate bias that a replica of one switch finger
+holds at its Vgs above the mixer common mode, with 400 ohm loads and a
+2.5 mA tail without a cascode, and the same run gives -5.70 dB against
+-6.11 dB.
+
+Gate-bias line read as a bias filter
+------------------------------------
+
+The ``vgate`` line was first added to the filter bench, which measured a
+1.41 MHz corner and 29.3 dB at 40 MHz against 1 MHz and 30 dB, and a longer
+filter resistor made both worse (2.40 MHz, 27.8 dB). The reference current's
+modulation reaches ``vgate`` through the buffers: it moves their tail
+current, so their drains, and the 0.5 pF coupling MIMs and 5.3 kohm gate
+resistors carry that back onto the line. The ratio measures that path, not a
+filter. ``vgate`` feeds no mirror gate, and ripple on it is common to both
+sides of every quad, so it stays off the filter rows, with a 40 um resistor
+and 1.9 pF for a quiet DC level.
+
+Coils' own capacitance squeezed the bands
+------------------------------------------
+
+With the coil's capacitance to substrate (62 fF a node) and 430 um leads
+(61 fF a line) in the coil model, and the coil's inductance lowered to keep
+band 1 at tt, the bands moved by -0.55%, -0.32%, -0.11% and +0.06% against
+the signed-off ones (``signoff sim signoff/ditphase.toml quadrature --corner
+tt_27C_1v80``). Those capacitances sit at the coil and do not switch, so they
+shrank every band step, and the edge channels, already 1.8% off at ss and
+ff, would have lost about 0.3% each. Leads of 10 um met5 also cost 1.25 ohm a
+line, which dropped the tank's Q from 8 to about 6.6 and its swing from 744
+to 603 mV. The leads are now 20 um wide (0.65 ohm), and the core's fixed MIMs
+were cut from 9.98 to 9.2 um to give back the capacitance that the coils and
+leads add, with coil and lead together at 5.0 nH. The bands then sit within
+0.02% of the signed-off ones at tt.
+
+Model missed after the receiver change
+--------------------------------------
+
+With the coil pair, its leads and the new buffers, the model bench overstated
+the extreme pairs by 5.43 degrees at tt and 4.92 at ff against the 4-degree
+row (the first sign-off run of this change, coils at +0.1%, 1.25 ohm leads).
+Each change was then run alone through ``signoff sim signoff/ditphase.toml
+model`` on a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - K from the swings
+     - Worst error
+   * - 1.25 ohm leads, coils uncoupled, tt
+     - 0.392
+     - 3.13 deg
+   * - leads without resistance, coils at +0.1%, tt
+     - 0.389
+     - 3.48 deg
+   * - 1.25 ohm leads, coils uncoupled, ff
+     - 0.455
+     - 5.41 deg
+   * - 0.62 ohm leads, bands re-centred, coils uncoupled, ff
+     - 0.442
+     - 3.98 deg
+   * - the same with the old 200 ohm, 2.1 mA buffer load, ff
+     - 0.417
+     - 3.04 deg
+   * - the same with leads without resistance, ff
+     - 0.407
+     - 7.89 deg
+   * - 0.62 ohm leads, neutralized buffer, coils uncoupled, ff
+     - 0.428
+     - 2.94 deg
+
+Two causes stand out. The coupling moves one tank's loss up and the other's
+down by about kQ, which the swing law takes for a change in K, and the model
+knows no coupling. The larger drain swing of the new buffer reaches the tank
+through the pair's Cgd as a Miller load that changes with the tank swing,
+which bends the phase law away from Adler's. The model bench now runs with
+the coils uncoupled, because the model describes each divider alone, and the
+coupled rows hold the transistors with the coupling in either sign. Each
+buffer has a 2.4 um MIM from each gate to the opposite drain, about the pair's
+Cgd, which cancels its Miller load. The swing law stays a poor estimate of the
+phase's K: the leads' resistance alone swings the error from 2.9 to 7.9
+degrees at ff, and the final circuit's first sign-off run fitted K = 0.468
+at ff and missed by 4.37 degrees, where an earlier copy whose coil model differed by
+3 fF of coil and 4 fF of lead capacitance had fitted 0.428 and missed by 2.94. The
+transistors' phases of the two runs agreed within 0.13 degrees, and the K that
+fits them is 0.30 in both, so the model now takes K from the transistors'
+phase difference at the pair (8, 24), and the extreme pairs test the law's
+shape: 0.26 degrees at ff and 0.84 degrees at ss on the same runs.
+
+I to Q gain match at the extreme pairs
+--------------------------------------
+
+The own row ``tuning_gain_match`` asks for 0.1 dB at the tuning pairs. At ss,
+4.88 GHz, the pairs (31, 0) and (0, 31) put the LOs 54.6 and 124.6 degrees
+apart and the quads' gains 0.34 dB apart (0.20 dB at tt, 0.14 dB at ff),
+while the equal codes give at most 0.006 dB. Three attempts, each a tuning
+run at ss with the coils at +0.1%, are recorded in ``doc/attempts``:
+
+1. The design as signed, gates at vmix + 0.90 V at ss: 0.339 dB.
+2. The gate bias 71 mV lower (the replica at 25 uA), for less overlap between
+   the I and Q switches: 0.293 dB, and the quads then gain 1.09 dB over their
+   twins, past the 1 dB row.
+3. Loads of 480 ohm for a larger gate swing (1007 mV): 0.354 dB.
+
+The ideal-LO reference pair driven at the same angles in the same transient
+gives 0.309 dB at 54.57 degrees and -0.307 dB at 124.57 degrees (``signoff
+sim signoff/ditphase.toml quadrature --corner ss_m40C_1v71 --at
+ref_angle_deg=54.57,124.57``), so the real LO adds at most 0.03 dB. Two 50%
+quads on one RF node load each other unevenly away from quadrature, which no
+LO can undo. An earlier state of the change (1.25 ohm leads, squeezed bands)
+gave 0.299, 0.264 and 0.305 dB for the same three attempts at 61.4 and 117.8
+degrees, against 0.285 dB for the reference (a copy of that run's ss
+quadrature deck with the reference's Q delayed by those angles). The row stays open in
+``signoff/pending`` with the design's figure.
+
+Gain over the twin at a crossing
+--------------------------------
+
+``make crossings`` after this change met every row at every crossing but one
+besides the open gain match: at ff, 85 C, 1.89 V with high passives the
+quads convert 1.12 dB over their ideal-LO twins at the tuning pairs, past the
+1 dB of ``tuning_mixer_gain``, with 918 mV at the gates. Feeding the
+gate-bias replica 150 uA instead of 100 uA (pfet Mpg W 120 um) lifts
+``vgate`` by about 35 mV and gives 0.92 dB in the same crossing's tuning run
+on a copy of the project. That change has not been run at the corners, so the
+design keeps 100 uA and the crossing stays listed in ``signoff/pending``.

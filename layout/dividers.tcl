@@ -6,7 +6,7 @@ set quad_w 24;       set quad_nf 4
 set casc_w 80;       set casc_nf 8
 set tail_w 100;      set tail_nf 10;  set tail_l 0.5
 set couple_side 16;  set bias_res_l 20
-set tank_side 9.98
+set tank_side 9.2
 set band_w 8.17;     set band_l0 8.17; set band_l1 8.45
 set band_sw_w 20;    set band_sw_nf 2; set band_res_l 80
 set fine_side 2.1;   set fine_cross 2.0

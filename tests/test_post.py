@@ -234,6 +234,42 @@ def test_tuning(tmp_path, order, swap):
     assert result["locked"] == 1
 
 
+# Mixer figures of the bench cases: gains of I, Q, reference I and reference Q in
+# dB, with Q 0.5 degrees from quadrature (make_cases.py, BENCH_MIXER and TUNING_MIXER)
+def image_rejection_db(gain_db, error_deg):
+    ratio = 10 ** (gain_db / 20)
+    cosine = math.cos(math.radians(error_deg))
+    return 10 * math.log10((1 + 2 * ratio * cosine + ratio ** 2) / (1 - 2 * ratio * cosine + ratio ** 2))
+
+
+def test_quadrature_mixer(tmp_path):
+    result = bench("quadrature", tmp_path, {"quadrature.dat": "quad_89"})
+    assert result["gain_i_db"] == pytest.approx(-5.60, abs=0.01)
+    assert result["gain_q_db"] == pytest.approx(-5.70, abs=0.01)
+    assert result["ref_gain_q_db"] == pytest.approx(-6.15, abs=0.01)
+
+    # I sits 0.50 dB over its twin and Q 0.45 dB, so I is the worst
+    assert result["gain_vs_ideal_db"] == pytest.approx(0.50, abs=0.01)
+    assert result["gain_match_db"] == pytest.approx(0.10, abs=0.01)
+    assert result["irr_db"] == pytest.approx(image_rejection_db(-0.10, 0.5), abs=0.02)
+    assert result["ref_irr_db"] == pytest.approx(image_rejection_db(-0.05, 0.0), abs=0.02)
+
+    # The gate level creeps by 0.3 mV/ns, so one IF period later it sits 1.97 mV higher
+    assert result["gate_settle_mv"] == pytest.approx(0.3 * 32 / 4.88, abs=0.01)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(TUNING)))
+def test_tuning_mixer_takes_worst_pair(tmp_path, order):
+    files = dict(zip(("tuning_0_31.dat", "tuning_16_16.dat", "tuning_31_0.dat"), order))
+    result = bench("tuning", tmp_path, files)
+
+    # Gain match +0.05, -0.08 and +0.03 dB; each pair's worst quad 0.56, 0.48 and 0.77 dB over its twin
+    assert result["gain_match_db"] == pytest.approx(-0.08, abs=0.01)
+    assert result["gain_vs_ideal_db"] == pytest.approx(0.77, abs=0.01)
+    position = dict(zip(order, ("0_31", "16_16", "31_0")))
+    assert result[f"gain_match_db_{position['tuning_mid']}"] == pytest.approx(-0.08, abs=0.01)
+
+
 @pytest.mark.parametrize("position", [0, 1, 2])
 @pytest.mark.parametrize("swap", [False, True], ids=["iq", "qi"])
 def test_tuning_unlocked_pair(tmp_path, position, swap):

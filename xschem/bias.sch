@@ -19,7 +19,7 @@ T {1/30 of the divider cascode} 1960 -160 0 0 0.2 0.2 {}
 T {one finger of a tail
 device: 100 uA for 1 mA} 260 140 0 0 0.2 0.2 {}
 T {L 15.5 um: puts the quad
-sources about 0.27 V above mid} 600 140 0 0 0.2 0.2 {}
+sources about 0.35 V above mid at tt} 600 140 0 0 0.2 0.2 {}
 T {W/L 0.52: vcasc puts
 mid near 0.3 V} 940 140 0 0 0.2 0.2 {}
 T {L 48 um with 1.9 pF and
@@ -81,7 +81,7 @@ N 540 430 540 450 {lab=vquad}
 N 520 400 500 400 {lab=vss}
 N 880 370 880 350 {lab=vquad}
 N 880 430 880 450 {lab=vss}
-N 1220 370 1220 350 {lab=qref}
+N 1220 370 1220 350 {lab=bref}
 N 1220 430 1220 450 {lab=vbuf}
 N 1200 400 1180 400 {lab=vss}
 N 1560 370 1560 350 {lab=vbuf}
@@ -276,16 +276,148 @@ L=150
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1220 350 0 0 {name=l51 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 1220 350 0 0 {name=l51 sig_type=std_logic lab=bref}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l52 sig_type=std_logic lab=vbuf}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 400 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 350 0 0 {name=l54 sig_type=std_logic lab=vbuf}
 C {devices/lab_pin.sym} 1560 450 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {copy of Mpd: 100 uA into
+the switch replica} 260 740 0 0 0.2 0.2 {}
+T {one finger of a mixer switch,
+source on the mixer common
+mode: vgate follows its Vgs} 600 740 0 0 0.2 0.2 {}
+T {L 40 um with 1.9 pF: a
+quiet DC level, the gates'
+own 5 kohm set the settling} 920 740 0 0 0.2 0.2 {}
+T {30x30 um, about 1.9 pF} 1260 740 0 0 0.2 0.2 {}
+T {5/4 of Mpd: 125 uA} 1620 740 0 0 0.2 0.2 {}
+T {W 4 um: the buffer pair's
+current density at 1.25 mA} 1960 740 0 0 0.2 0.2 {}
+T {L 2 um, about 2.9 kohm:
+puts the buffer tail
+near 0.35 V} 240 1040 0 0 0.2 0.2 {}
+N 220 730 220 750 {lab=gref}
+N 180 700 160 700 {lab=pgate}
+N 220 670 220 650 {lab=vdd}
+N 220 700 250 700 {lab=vdd}
+N 560 670 560 650 {lab=gref}
+N 520 700 500 700 {lab=gref}
+N 560 730 560 750 {lab=vmix}
+N 560 700 590 700 {lab=vss}
+N 880 670 880 650 {lab=gref}
+N 880 730 880 750 {lab=vgate}
+N 860 700 840 700 {lab=vss}
+N 1220 670 1220 650 {lab=vgate}
+N 1220 730 1220 750 {lab=vss}
+N 1580 730 1580 750 {lab=bref}
+N 1540 700 1520 700 {lab=pgate}
+N 1580 670 1580 650 {lab=vdd}
+N 1580 700 1610 700 {lab=vdd}
+N 1920 670 1920 650 {lab=bref}
+N 1880 700 1860 700 {lab=bref}
+N 1920 730 1920 750 {lab=bsrc}
+N 1920 700 1950 700 {lab=vss}
+N 200 970 200 950 {lab=bsrc}
+N 200 1030 200 1050 {lab=vss}
+N 180 1000 160 1000 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=Mpg
+W=80
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l100 sig_type=std_logic lab=gref}
+C {devices/lab_pin.sym} 160 700 0 0 {name=l101 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 220 650 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 250 700 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 540 700 0 0 {name=Mrep
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 650 0 0 {name=l104 sig_type=std_logic lab=gref}
+C {devices/lab_pin.sym} 500 700 0 0 {name=l105 sig_type=std_logic lab=gref}
+C {devices/lab_pin.sym} 560 750 0 0 {name=l106 sig_type=std_logic lab=vmix}
+C {devices/lab_pin.sym} 590 700 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 700 0 0 {name=F5
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 880 650 0 0 {name=l108 sig_type=std_logic lab=gref}
+C {devices/lab_pin.sym} 880 750 0 0 {name=l109 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 840 700 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 700 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l111 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 700 0 0 {name=Mpb
+W=100
+L=1
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 750 0 0 {name=l113 sig_type=std_logic lab=bref}
+C {devices/lab_pin.sym} 1520 700 0 0 {name=l114 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1580 650 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1610 700 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=Mbr
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 650 0 0 {name=l117 sig_type=std_logic lab=bref}
+C {devices/lab_pin.sym} 1860 700 0 0 {name=l118 sig_type=std_logic lab=bref}
+C {devices/lab_pin.sym} 1920 750 0 0 {name=l119 sig_type=std_logic lab=bsrc}
+C {devices/lab_pin.sym} 1950 700 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=Rbs
+L=2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 950 0 0 {name=l121 sig_type=std_logic lab=bsrc}
+C {devices/lab_pin.sym} 200 1050 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 1000 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {devices/ipin.sym} 120 -440 0 0 {name=p1 lab=ibias}
-C {devices/opin.sym} 120 -410 0 0 {name=p2 lab=vtail}
-C {devices/opin.sym} 120 -380 0 0 {name=p3 lab=vcasc}
-C {devices/opin.sym} 120 -350 0 0 {name=p4 lab=vquad}
-C {devices/opin.sym} 120 -320 0 0 {name=p5 lab=vbuf}
-C {devices/iopin.sym} 120 -290 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} 120 -260 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} 120 -410 0 0 {name=p2 lab=vmix}
+C {devices/opin.sym} 120 -380 0 0 {name=p3 lab=vtail}
+C {devices/opin.sym} 120 -350 0 0 {name=p4 lab=vcasc}
+C {devices/opin.sym} 120 -320 0 0 {name=p5 lab=vquad}
+C {devices/opin.sym} 120 -290 0 0 {name=p6 lab=vbuf}
+C {devices/opin.sym} 120 -260 0 0 {name=p7 lab=vgate}
+C {devices/iopin.sym} 120 -230 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} 120 -200 0 0 {name=p9 lab=vss}

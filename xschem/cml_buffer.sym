@@ -26,7 +26,7 @@ B 5 77.5 -42.5 82.5 -37.5 {name=out_p dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=out_n dir=out}
 B 5 -82.5 17.5 -77.5 22.5 {name=vbuf dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=vtail dir=in}
-B 5 -82.5 57.5 -77.5 62.5 {name=vcasc dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=vgate dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 T {@symname} 0 -5 0 0 0.25 0.25 {hcenter=true}
@@ -37,6 +37,6 @@ T {out_p} 55 -45 0 1 0.15 0.15 {}
 T {out_n} 55 -25 0 1 0.15 0.15 {}
 T {vbuf} -55 15 0 0 0.15 0.15 {}
 T {vtail} -55 35 0 0 0.15 0.15 {}
-T {vcasc} -55 55 0 0 0.15 0.15 {}
+T {vgate} -55 55 0 0 0.15 0.15 {}
 T {vdd} 5 -55 0 0 0.15 0.15 {}
 T {vss} 5 65 0 0 0.15 0.15 {}

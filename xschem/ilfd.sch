@@ -27,11 +27,12 @@ T {tail, 3 x W 100 L 0.5: 30x the
 100 uA reference, 3 mA} 560 470 0 0 0.2 0.2 {}
 T {tail, same as MT1} 800 470 0 0 0.2 0.2 {}
 T {tail, same as MT1} 1020 470 0 0 0.2 0.2 {}
-T {2 x 9.98x9.98 um anti-parallel: set the band-0
-frequency, keep the plates symmetric} 1040 -600 0 0 0.2 0.2 {}
+T {2 x 9.2x9.2 um anti-parallel: set the band-0
+frequency with the coils' own capacitance,
+keep the plates symmetric} 1040 -600 0 0 0.2 0.2 {}
 T {anti-parallel with CF1} 1300 -560 0 0 0.2 0.2 {}
 T {2-bit band bank, steps near 4.0%, 4.0% and 3.4%} 1620 -110 0 0 0.2 0.2 {}
-T {5-bit fine bank, range about 3.4% at tt} 1620 200 0 0 0.2 0.2 {}
+T {5-bit fine bank, range about 3.2% at tt as drawn} 1620 200 0 0 0.2 0.2 {}
 N 700 -290 700 -520 {lab=tank_p}
 N 700 -520 1100 -520 {lab=tank_p}
 N 1100 -520 1380 -520 {lab=tank_p}
@@ -278,8 +279,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -460 0 0 {name=CF1 model=cap_mim_m3_1 W=9.98 L=9.98 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -460 2 0 {name=CF2 model=cap_mim_m3_1 W=9.98 L=9.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -460 0 0 {name=CF1 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -460 2 0 {name=CF2 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
 C {band_bank.sym} 1700 -220 0 0 {name=xband}
 C {fine_bank.sym} 1700 60 0 0 {name=xfine}
 C {devices/lab_pin.sym} 640 -260 0 0 {name=p1 sig_type=std_logic lab=tank_n}

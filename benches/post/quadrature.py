@@ -2,11 +2,13 @@
 # Quadrature bench figures
 
 import measure
+import mixer
+
 
 
 def main(argv):
     folder = measure.run_folder(argv)
-    record = measure.Record(folder, "quadrature.dat", extra=("supply", "tank_i", "tank_q"))
+    record = measure.Record(folder, "quadrature.dat", extra=("supply", "tank_i", "tank_q", "gate_cm", *mixer.COLUMNS))
     window = record.last_window()
     first = record.first_window()
 
@@ -28,7 +30,17 @@ def main(argv):
     if min(supply_ma, supply_first_ma) <= 0:
         record.fail(f"supply reads {min(supply_ma, supply_first_ma):.3f} mA, not the positive current drawn")
 
-    return [
+    # Mixer figures over whole IF periods at the end of the record
+    if_hz = record.fin / 32
+    figures = mixer.mixer_figures({"time": record.time, **record.columns}, if_hz, record.fin / 2 + if_hz, mixer.IF_PERIODS)
+
+    # Compare the mean gate level over the last two IF periods, so the AC coupling has settled
+    end = record.time[-1]
+    last = measure.Window(end - 1 / if_hz, end, 1)
+    before = measure.Window(end - 2 / if_hz, end - 1 / if_hz, 1)
+    gate_settle_mv = 1e3 * (record.mean("gate_cm", last) - record.mean("gate_cm", before))
+
+    return figures + [
         ("locked", i.locked and q.locked),
         ("error_deg", difference - 90),
         ("diff_deg", difference),
@@ -38,6 +50,7 @@ def main(argv):
         ("supply_first_ma", supply_first_ma),
         ("supply_last_ma", supply_ma),
         ("supply_settle_pct", 100 * (supply_first_ma - supply_ma) / supply_ma),
+        ("gate_settle_mv", gate_settle_mv),
         ("swing_i_mv", i.swing_mv),
         ("swing_q_mv", q.swing_mv),
     ]

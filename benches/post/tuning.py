@@ -4,8 +4,13 @@
 import math
 
 import measure
+import mixer
 
 PAIRS = ("0_31", "16_16", "31_0")
+
+
+def worst(values):
+    return max(values, key=abs)
 
 
 def main(argv):
@@ -14,13 +19,17 @@ def main(argv):
     # Measure every fine-code pair
     differences = {}
     outputs = {}
+    mixing = {}
     for pair in PAIRS:
-        record = measure.Record(folder, f"tuning_{pair}.dat")
+        record = measure.Record(folder, f"tuning_{pair}.dat", extra=mixer.COLUMNS)
         window = record.last_window()
         i = record.output("lo_i", window)
         q = record.output("lo_q", window)
         differences[pair] = measure.difference_deg(i, q)
         outputs[pair] = (i, q)
+        if_hz = record.fin / 32
+        mixing[pair] = dict(mixer.mixer_figures({"time": record.time, **record.columns}, if_hz,
+                                                record.fin / 2 + if_hz, mixer.IF_PERIODS))
 
     # Pick the extremes across pairs
     extremes = (differences["0_31"], differences["31_0"])
@@ -40,7 +49,9 @@ def main(argv):
         ("swing_mv", min(output.swing_mv for output in every)),
         ("imbalance_db", 20 * math.log10(ratio)),
         ("locked", int(all(output.locked for output in every))),
-    ]
+        ("gain_match_db", worst([mixing[pair]["gain_match_db"] for pair in PAIRS])),
+        ("gain_vs_ideal_db", worst([mixing[pair]["gain_vs_ideal_db"] for pair in PAIRS])),
+    ] + [(f"{name}_{pair}", mixing[pair][name]) for pair in PAIRS for name in ("gain_match_db", "irr_db")]
 
 
 if __name__ == "__main__":

@@ -1,0 +1,100 @@
+# Mixer figures
+
+import math
+
+import measure
+import numpy as np
+
+COLUMNS = ("rf", "if_i", "if_q", "ref_i", "ref_q")
+MIN_RF_V = 1e-3
+MIN_IF_V = 1e-4
+
+# Two IF periods (13.1 ns at 4.88 GHz) end every record, well after lock
+IF_PERIODS = 2
+
+
+def tone(time, values, frequency, start, end):
+    """Complex peak amplitude at frequency over [start, end), so a cos(wt + p) gives a exp(jp)."""
+    if not end > start:
+        raise measure.MeasureError(f"window from {start * 1e9:.4f} to {end * 1e9:.4f} ns is empty")
+    if start < time[0] or end > time[-1]:
+        raise measure.MeasureError(f"record covers {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns, the window "
+                                   f"needs {start * 1e9:.4f} to {end * 1e9:.4f} ns")
+    periods = abs(frequency) * (end - start)
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise measure.MeasureError(f"window of {(end - start) * 1e9:.4f} ns holds {periods:.6f} periods of "
+                                   f"{abs(frequency) / 1e6:.4f} MHz, not a whole number")
+
+    # Close the samples inside with the window ends
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    samples = np.concatenate((np.interp([start], time, values), values[inside], np.interp([end], time, values)))
+
+    # Apply the trapezoid to the product with the exponential. The exact integral of the
+    # linear interpolant would lose (w h)^2 / 12 of the amplitude, 1.4e-4 for the RF at 2.5 ps.
+    product = samples * np.exp(-2j * np.pi * frequency * times)
+    area = np.sum((product[1:] + product[:-1]) / 2 * np.diff(times))
+    return complex(2 * area / (end - start))
+
+
+def if_window(time, if_hz, periods):
+    end = time[-1]
+    start = end - periods / if_hz
+    if start < time[0]:
+        raise measure.MeasureError(f"record is {(end - time[0]) * 1e9:.3f} ns, {periods} IF periods need "
+                                   f"{periods / if_hz * 1e9:.3f} ns")
+    return measure.Window(start, end, periods)
+
+
+def image_rejection(time, i, q, if_hz, window, name="I + jQ"):
+    """Image rejection in dB and the sign of the frequency at which I + jQ has its wanted tone."""
+    baseband = i + 1j * q
+    upper = abs(tone(time, baseband, if_hz, window.start, window.end)) / 2
+    lower = abs(tone(time, baseband, -if_hz, window.start, window.end)) / 2
+    wanted, image = max(upper, lower), min(upper, lower)
+    if wanted < MIN_IF_V:
+        raise measure.MeasureError(f"{name} is flat ({wanted * 1e3:.4f} mV at the IF)")
+    if image == 0:
+        raise measure.MeasureError(f"{name} has no image at all, so its rejection is not finite")
+    return 20 * math.log10(wanted / image), 1 if upper >= lower else -1
+
+
+def conversion_gain_db(time, values, rf_values, if_hz, rf_hz, window, name="IF"):
+    output = abs(tone(time, values, if_hz, window.start, window.end))
+    source = abs(tone(time, rf_values, rf_hz, window.start, window.end))
+    if source < MIN_RF_V:
+        raise measure.MeasureError(f"RF source is flat ({source * 1e3:.4f} mV at {rf_hz / 1e9:.4f} GHz)")
+    if output < MIN_IF_V:
+        raise measure.MeasureError(f"{name} is flat ({output * 1e3:.4f} mV at {if_hz / 1e6:.2f} MHz)")
+    return 20 * math.log10(output / source)
+
+
+def mixer_figures(columns, if_hz, rf_hz, periods):
+    missing = [name for name in ("time", *COLUMNS) if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"table has no column {', '.join(missing)}")
+    time = columns["time"]
+    window = if_window(time, if_hz, periods)
+
+    # Image rejection of both pairs
+    irr_db, sign = image_rejection(time, columns["if_i"], columns["if_q"], if_hz, window, "if_i + j if_q")
+    ref_irr_db, _ = image_rejection(time, columns["ref_i"], columns["ref_q"], if_hz, window, "ref_i + j ref_q")
+
+    # Conversion gains from the RF source
+    gains = {name: conversion_gain_db(time, columns[name], columns["rf"], if_hz, rf_hz, window, name)
+             for name in ("if_i", "if_q", "ref_i", "ref_q")}
+    shift_i = gains["if_i"] - gains["ref_i"]
+    shift_q = gains["if_q"] - gains["ref_q"]
+
+    return [
+        ("irr_db", irr_db),
+        ("irr_sign", sign),
+        ("gain_i_db", gains["if_i"]),
+        ("gain_q_db", gains["if_q"]),
+        ("ref_gain_i_db", gains["ref_i"]),
+        ("ref_gain_q_db", gains["ref_q"]),
+        ("gain_vs_ideal_db", shift_i if abs(shift_i) >= abs(shift_q) else shift_q),
+        ("gain_match_db", gains["if_i"] - gains["if_q"]),
+        ("ref_gain_match_db", gains["ref_i"] - gains["ref_q"]),
+        ("ref_irr_db", ref_irr_db),
+    ]
