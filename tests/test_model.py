@@ -146,13 +146,18 @@ def test_fit_without_swing_points_fails():
         model.fit_points(pairs, edges[:1], 4.72, 5.16)
 
 
-def test_phase_k_known_pair():
-    """K from the (8, 24) phase point is the K that made it, with the swings made for another K."""
+def swing_fit(k):
+    """Pairs and the fit of a record whose swings follow the law at k."""
     table = {"i": {0: 2.52e9, 8: 2.50e9, 16: 2.48e9, 24: 2.46e9, 31: 2.445e9},
              "q": {0: 2.521e9, 8: 2.501e9, 16: 2.479e9, 24: 2.459e9, 31: 2.446e9}}
     low, high = 4.72e9, 5.16e9
-    pairs, edges = known_points(0.45, table, low, high)
-    fit = model.fit_points(pairs, edges, low / 1e9, high / 1e9)
+    pairs, edges = known_points(k, table, low, high)
+    return pairs, model.fit_points(pairs, edges, low / 1e9, high / 1e9)
+
+
+def test_phase_k_known_pair():
+    """K from the (8, 24) phase point is the K that made it, with the swings made for another K."""
+    pairs, fit = swing_fit(0.45)
     for pair in pairs:
         pair["diff_deg"] = adler.phase_difference_deg(pair["fc"], (pair["f0_i"], *fit["lock"]["i"]),
                                                       (pair["f0_q"], *fit["lock"]["q"]), 0.31)
@@ -161,11 +166,7 @@ def test_phase_k_known_pair():
 
 
 def test_phase_k_out_of_range_fails():
-    table = {"i": {0: 2.52e9, 8: 2.50e9, 16: 2.48e9, 24: 2.46e9, 31: 2.445e9},
-             "q": {0: 2.521e9, 8: 2.501e9, 16: 2.479e9, 24: 2.459e9, 31: 2.446e9}}
-    low, high = 4.72e9, 5.16e9
-    pairs, edges = known_points(0.45, table, low, high)
-    fit = model.fit_points(pairs, edges, low / 1e9, high / 1e9)
+    pairs, fit = swing_fit(0.45)
 
     # A difference past what any K gives, and a pair that did not lock
     for pair in pairs:

@@ -98,3 +98,9 @@ def mixer_figures(columns, if_hz, rf_hz, periods):
         ("ref_gain_match_db", gains["ref_i"] - gains["ref_q"]),
         ("ref_irr_db", ref_irr_db),
     ]
+
+
+def record_figures(record):
+    """Mixer figures of a bench record whose IF is its carrier over 32."""
+    if_hz = record.fin / 32
+    return mixer_figures({"time": record.time, **record.columns}, if_hz, record.fin / 2 + if_hz, IF_PERIODS)

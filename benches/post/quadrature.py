@@ -31,8 +31,8 @@ def main(argv):
         record.fail(f"supply reads {min(supply_ma, supply_first_ma):.3f} mA, not the positive current drawn")
 
     # Mixer figures over whole IF periods at the end of the record
+    figures = mixer.record_figures(record)
     if_hz = record.fin / 32
-    figures = mixer.mixer_figures({"time": record.time, **record.columns}, if_hz, record.fin / 2 + if_hz, mixer.IF_PERIODS)
 
     # Compare the mean gate level over the last two IF periods, so the AC coupling has settled
     end = record.time[-1]

@@ -27,9 +27,7 @@ def main(argv):
         q = record.output("lo_q", window)
         differences[pair] = measure.difference_deg(i, q)
         outputs[pair] = (i, q)
-        if_hz = record.fin / 32
-        mixing[pair] = dict(mixer.mixer_figures({"time": record.time, **record.columns}, if_hz,
-                                                record.fin / 2 + if_hz, mixer.IF_PERIODS))
+        mixing[pair] = dict(mixer.record_figures(record))
 
     # Pick the extremes across pairs
     extremes = (differences["0_31"], differences["31_0"])
