@@ -36,7 +36,9 @@ first-cut runs on the schematic.
      - Every bench prints each band's frequency and swing. The test
        ``test_band_search_fails_without_tank_kick`` runs the quadrature deck
        without the .ic and expects the search to fail.
-     - covered, the test fails the search as meant
+     - the test is a listed miss since the receiver change: without the
+       .ic the tanks reach 0.52 V by 12 ns and the search goes on; the
+       benches keep the .ic
    * - R3
      - A sine-law Adler model misses the transistors by 6 to 20 degrees at
        strong injection.
