@@ -168,7 +168,7 @@ Other records, each from the run named:
 | where the mismatch error comes from, 30 samples at tt | The LO error is -0.45 deg on average (the coils' +0.1% coupling) and 0.83 deg at 3 sigma. The buffers add 0.60 deg at 3 sigma (LO error less tank error). At the tanks the error is 0.52 deg at 3 sigma and follows the free-running mismatch of the dividers (3 sigma 0.044% of f0) at -11.7 deg per % with a correlation of -0.99. | `tank_error_deg`, `error_deg` and `free_running_mismatch_pct` of the mismatch samples in the sign-off run |
 | CPU time of the sign-off run | 199 CPU minutes for both configurations on 8 cores (`make signoff`, with `make powerup` running beside it), of which the two power-up runs take part. The model bench makes 20 runs of 80 ns, four at a time. | `make signoff` |
 | whole sign-off run | `ditphase`: spec 1277 s and faults 529 s on 8 cores, with `make powerup` running beside it. `dividers`: DRC 7 s, LVS 3 s, extraction 3 s, core bench 46 s, fault 4 s | `make signoff` |
-| CI wall time | not yet run on this change | `bash .ci/run` on a clean clone with an empty HOME |
+| CI wall time | 23 min 41 s (167 CPU minutes), exit 0, 234 project tests passed and 1 listed miss (xfail), last sign-off lines SIGNOFF OPEN for `ditphase` (only `tuning_gain_match` open, out of reach) and SIGNOFF PASS for `dividers`; spec 918 s and faults 372 s for `ditphase` | `bash .ci/run` on a clean clone with an empty HOME |
 
 Quadrature error against the coupling of the two coils at tt, equal fine codes, 4.88 GHz, from one `make coupling` run (the quadrature bench through `signoff sim`, extracted dividers, band 1 in every run):
 
