@@ -13,6 +13,16 @@ MIN_IF_V = 1e-4
 IF_PERIODS = 2
 
 
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    return max(values, key=abs)
+
+
+def record_if_hz(record):
+    """The IF of a bench record, whose RF tone sits the carrier over 32 above half the carrier."""
+    return record.fin / 32
+
+
 def tone(time, values, frequency, start, end):
     """Complex peak amplitude at frequency over [start, end), so a cos(wt + p) gives a exp(jp)."""
     if not end > start:
@@ -93,7 +103,7 @@ def mixer_figures(columns, if_hz, rf_hz, periods):
         ("gain_q_db", gains["if_q"]),
         ("ref_gain_i_db", gains["ref_i"]),
         ("ref_gain_q_db", gains["ref_q"]),
-        ("gain_vs_ideal_db", shift_i if abs(shift_i) >= abs(shift_q) else shift_q),
+        ("gain_vs_ideal_db", worst([shift_i, shift_q])),
         ("gain_match_db", gains["if_i"] - gains["if_q"]),
         ("ref_gain_match_db", gains["ref_i"] - gains["ref_q"]),
         ("ref_irr_db", ref_irr_db),
@@ -101,6 +111,7 @@ def mixer_figures(columns, if_hz, rf_hz, periods):
 
 
 def record_figures(record):
-    """Mixer figures of a bench record whose IF is its carrier over 32."""
-    if_hz = record.fin / 32
-    return mixer_figures({"time": record.time, **record.columns}, if_hz, record.fin / 2 + if_hz, IF_PERIODS)
+    """Mixer figures of a bench record, over the last IF_PERIODS whole IF periods."""
+    intermediate = record_if_hz(record)
+    return mixer_figures({"time": record.time, **record.columns}, intermediate, record.fin / 2 + intermediate,
+                         IF_PERIODS)

@@ -5,7 +5,6 @@ import measure
 import mixer
 
 
-
 def main(argv):
     folder = measure.run_folder(argv)
     record = measure.Record(folder, "quadrature.dat", extra=("supply", "tank_i", "tank_q", "gate_cm", *mixer.COLUMNS))
@@ -32,12 +31,12 @@ def main(argv):
 
     # Mixer figures over whole IF periods at the end of the record
     figures = mixer.record_figures(record)
-    if_hz = record.fin / 32
 
     # Compare the mean gate level over the last two IF periods, so the AC coupling has settled
+    period = 1 / mixer.record_if_hz(record)
     end = record.time[-1]
-    last = measure.Window(end - 1 / if_hz, end, 1)
-    before = measure.Window(end - 2 / if_hz, end - 1 / if_hz, 1)
+    last = measure.Window(end - period, end, 1)
+    before = measure.Window(end - 2 * period, end - period, 1)
     gate_settle_mv = 1e3 * (record.mean("gate_cm", last) - record.mean("gate_cm", before))
 
     return figures + [

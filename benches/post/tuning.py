@@ -9,10 +9,6 @@ import mixer
 PAIRS = ("0_31", "16_16", "31_0")
 
 
-def worst(values):
-    return max(values, key=abs)
-
-
 def main(argv):
     folder = measure.run_folder(argv)
 
@@ -47,8 +43,8 @@ def main(argv):
         ("swing_mv", min(output.swing_mv for output in every)),
         ("imbalance_db", 20 * math.log10(ratio)),
         ("locked", int(all(output.locked for output in every))),
-        ("gain_match_db", worst([mixing[pair]["gain_match_db"] for pair in PAIRS])),
-        ("gain_vs_ideal_db", worst([mixing[pair]["gain_vs_ideal_db"] for pair in PAIRS])),
+        ("gain_match_db", mixer.worst([mixing[pair]["gain_match_db"] for pair in PAIRS])),
+        ("gain_vs_ideal_db", mixer.worst([mixing[pair]["gain_vs_ideal_db"] for pair in PAIRS])),
     ] + [(f"{name}_{pair}", mixing[pair][name]) for pair in PAIRS for name in ("gain_match_db", "irr_db")]
 
 
