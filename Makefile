@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout extracted model lo test unit signoff pending powerup lockrange crossings datasheet coupling clean
+.PHONY: all deps netlists layout extracted model lo test unit signoff pending powerup lockrange crossings datasheet coupling ripple-split clean
 
 all: netlists
 
@@ -59,7 +59,7 @@ lo: deps netlists layout
 # Project tests, then sign-off of every configuration, then the open items
 test: unit signoff pending
 
-unit: deps netlists model
+unit: deps netlists layout model
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps netlists layout model
@@ -118,7 +118,7 @@ crossings: deps netlists layout
 
 # Quadrature error and image rejection against the coils' coupling at tt (outside CI)
 comma := ,
-COUPLINGS := -0.01,-0.003,-0.001,0,0.001,0.003,0.01
+COUPLINGS := -0.01,-0.003,-0.00097,0,0.00097,0.003,0.01
 coupling: deps netlists layout
 	rm -rf build/coupling
 	@# The rows miss at 1% on purpose, so signoff's exit code is not the verdict; every run must print its figures
@@ -133,6 +133,13 @@ coupling: deps netlists layout
 	  [ -n "$$error" ] && [ -n "$$irr" ] || { echo "no figures in $$run"; exit 1; }; \
 	  printf '%-10s %-12s %-10s %-14s %-10s\n' $$k $$error $$irr $$match $$band; \
 	done
+
+# Supply ripple's sidebands split into their paths by the diagnostic decks, then the pfet-pair buffer tried (outside CI)
+ripple-split: deps netlists layout
+	rm -rf build/ripple_split
+	$(PYTHON) scripts/ripple_split.py
+	$(PYTHON) scripts/ripple_split.py --deck pbuf --at "" --at "wdiode=160 wtail=4000"
+	$(PYTHON) scripts/ripple_split.py --deck rg --at "lrg=1.5 wt3=150" --at "lrg=1.5 wt3=150 case=4"
 
 clean:
 	rm -rf build

@@ -12,6 +12,10 @@ let ibias_headroom_v = v(vdd) - v(ibias)
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_headroom_v = $&ibias_headroom_v"
 
+* current that the gate-bias replica sends into the mixer common mode
+let vmix_ua = 1e6*i(vmix)
+echo "vmix_ua = $&vmix_ua"
+
 * tail saturation margins, probed by names found in the simulated netlist
 shell python3 $ROOT/benches/post/devices.py .
 source tail_probe.ctl

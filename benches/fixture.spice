@@ -9,8 +9,8 @@
 * carrier_delay holds the carrier off at first, for the model fit's free-running part
 .param carrier_delay=0
 
-* differential coupling between the I and Q coils at the datasheet's spacing, one sign
-.param coil_k=0.001
+* coupling between the I and Q windings that the datasheet's coils and leads give, one sign
+.param coil_k=0.00097
 
 * supply with optional 40 MHz ripple, and a 1 ns ramp from zero for the power-up run
 .param powerup=0

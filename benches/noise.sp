@@ -38,7 +38,7 @@ vmix mix 0 0.5
 xbias ibias mix vtail vcasc vquad vbuf vgate vdd 0 bias
 xdividers ti_p ti_n tq_p tq_n vdd 0 carrier_p carrier_n vtail vcasc vquad band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4 dividers
-xcoils ti_p ti_n tq_p tq_n vdd 0 coil_pair kiq=0.001
+xcoils ti_p ti_n tq_p tq_n vdd 0 coil_pair kiq=0.00097
 xbuf_i ti_p ti_n lo_i_p lo_i_n vbuf vtail vgate vdd 0 cml_buffer
 xbuf_q tq_p tq_n lo_q_p lo_q_n vbuf vtail vgate vdd 0 cml_buffer
 cwire_lo_i_p lo_i_p 0 20f

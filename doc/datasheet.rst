@@ -75,7 +75,7 @@ Ports
    * - vmix
      - input
      - the mixer's common mode, the DC level of its RF and IF nodes, 0.4 to
-       0.6 V; it sinks 100 uA
+       0.6 V; it sinks the gate-bias replica's current, 89 to 98 uA
    * - lo_i_p, lo_i_n, lo_q_p, lo_q_n
      - output
      - mixer gate nodes, each AC-coupled from a CML buffer and biased on
@@ -107,11 +107,13 @@ Driving the mixer
 The coupling capacitors and the gate bias are on the LO side, inside
 ditphase. Each ``lo`` pin is a mixer gate node: the buffer drain reaches it
 through a 0.5 pF MIM (16 x 16 um, bottom plate on the buffer side), and a
-5.3 kohm res_high_po biases it from ``vgate``. Connect the four gates of
+0.67 kohm res_high_po biases it from ``vgate``. Connect the four gates of
 each quad to their pins and add no bias of your own. ``vgate`` is the
 gate-source voltage of a replica of one switch finger (nfet_01v8, W 8 um,
-L 0.15 um) at 100 uA, with its source on ``vmix``, so the gates sit about
+L 0.15 um) fed 100 uA, with its source on ``vmix``, so the gates sit about
 one threshold above the mixer's common mode at every corner and follow it.
+The replica drives ``vgate`` directly into about 21 pF of MIM, which holds it
+at about 150 ohm at 40 MHz and settles it in about 15 ns.
 
 .. list-table::
    :header-rows: 1
@@ -120,22 +122,62 @@ one threshold above the mixer's common mode at every corner and follow it.
      - Value
    * - mixer common mode expected on ``vmix``
      - 0.4 to 0.6 V (0.5 V nominal), the DC level of the mixer's RF and IF
-       nodes; the source must sink 100 uA
+       nodes; the source must sink the replica's current, 89 to 98 uA
    * - gate bias ``vgate`` above ``vmix``
      - 0.83 V at tt, 0.90 V at ss, 0.76 V at ff
    * - LO at the gates, peak differential
-     - 782 mV at ff to 940 mV at ss at the least, across the tuning pairs
+     - 634 mV at tt, 718 mV at ss and 559 mV at ff at equal codes, at least
+       533 mV across the tuning pairs and channels
+   * - highest gate, and its height above ``vmix``
+     - 1.83 V at ss with vmix at 0.6 V, 0.12 V above vdd. The oxide sees at
+       most 1.23 V from gate to the switch's source and drain, which sit at
+       ``vmix``
    * - conversion gain of each quad against an ideal-LO twin
-     - +0.16 dB (ss) to +0.45 dB (ff) at equal codes, at most +0.67 dB at
-       the tuning pairs, and at most +0.51 dB with vmix at 0.4 or 0.6 V
+     - -0.23 dB (ss) to +0.01 dB (tt) at equal codes, -0.33 to +0.25 dB at
+       the tuning pairs, and -0.28 to +0.08 dB with vmix at 0.4 or 0.6 V
 
 The ideal-LO twin is a reference pair of quads driven by 50% square waves
 from ``vmix`` to vdd, 20 ps edges, behind 50 ohm, 90 degrees apart, on its own
 50 ohm RF source and IF loads of 1 kohm and 0.5 pF. Two 50% quads on one RF
 node load each other, and unevenly away from quadrature: at the extreme
-tuning pairs (54.6 and 124.6 degrees apart at ss) their gains differ by
-0.34 dB with this LO and by 0.31 dB with the ideal one driven at the same
-angles, against at most 0.006 dB at equal codes.
+tuning pairs (55.5 and 123.7 degrees apart at ss) their gains differ by
+0.16 dB with this LO, and by 0.31 dB with the ideal one driven 54.6 and
+124.6 degrees apart, against at most 0.007 dB at equal codes. The mismatch
+follows how long the I and Q switches conduct together, so a lower gate bias
+shrinks it (0.05 dB with the gates 0.25 V lower on the previous LO), but the
+quads then convert about 1.5 dB over their twins. This LO keeps the gate
+bias that holds the gain within 1 dB of the twin, and leaves the 0.16 dB at
+the extreme pairs.
+
+Supply ripple at the IF
+-----------------------
+
+A ripple on vdd barely moves the LO's angle (0.07 degrees at most for 20 mV
+peak at 40 MHz), but it moves the mixer gates' common mode and so the
+switches' conduction, which puts sidebands beside the wanted IF. With 20 mV
+peak at 40 MHz on vdd and the receiver's mixer on the outputs, the larger
+sideband of I + jQ at the wanted IF plus or minus 40 MHz is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of (16, 16), (0, 31) and (31, 0), 4.88 GHz
+   * - tt_27C_1v80
+     - -58.7 dBc
+   * - ss_m40C_1v71
+     - -54.3 dBc
+   * - ff_85C_1v89
+     - -63.5 dBc
+
+The project's own limit is -60 dBc, which this release misses at tt and ss
+(see the README). Sidebands scale with the ripple, so budget your supply's
+ripple near your blocker offsets from this table: 6 dB less ripple gives 6 dB
+lower sidebands. The buffers' loads return to vdd, which is the main path, so
+a quiet vdd at the LO matters more than at the dividers. The figures are for
+the 4.88 GHz channel; the edge channels have not been run and are expected to
+be worse at the extreme fine codes, where the dividers run near their lock
+edge.
 
 Coils
 -----
@@ -152,19 +194,35 @@ design assumes:
    * - Quantity
      - Assumed
    * - coil
-     - octagonal, 3 turns on met5, 308 um outside, 10 um wide, 2 um spacing
+     - octagonal, 3 turns on met5, 308 um outside, 10 um wide, 2 um spacing,
+       the inner end brought out under the turns beside the outer end
    * - inductance, differential
      - 4.69 nH by summing partial inductances (the model's value), 4.84 nH by
        the current-sheet expression
    * - capacitance to substrate
      - 64 fF on each end (a third of each half's 191 fF)
    * - centre spacing of the two coils
-     - at least 902 um (5.86 radii)
-   * - coupling between the coils at that spacing
-     - 0.10%, either sign (the sign follows the winding sense)
+     - at least 902 um (5.86 radii), with the centres 439 um above the core's
+       top edge
    * - lead, core to coil
      - two met5 lines 450 um long, 20 um wide at a 30 um pitch: 0.32 nH
        loop, 0.65 ohm (29 mohm per square) and 92 fF each
+   * - route of the leads
+     - each pair rises 40 um from its tank ports, runs outward at 45 degrees
+       and meets its coil square on the flat that faces the core
+   * - winding sense
+     - the ends of both coils cross in the last 30 um of their leads, so
+       each coil winds against its own lead (seen from above, with the
+       current out of the p port, coil I winds counter-clockwise and coil Q
+       clockwise)
+   * - coupling of the closed circuits
+     - +0.090%, either sign (M = 4.56 pH)
+   * - coupling of the coils alone
+     - 0.10% (0.11% with each coil closed across its ends)
+   * - coupling that the benches apply between the windings
+     - 0.097%, either sign: the same M over the winding's own 4.71 nH,
+       because the lumped model couples the windings and keeps the leads
+       apart
 
 ``scripts/coil_coupling.py`` gives these from the geometry. It sums the
 partial inductances of the coil's segments by Neumann's formula and checks
@@ -176,7 +234,44 @@ lead together make 5.0 nH, as the lumped coil of the signed-off circuit did,
 and the core's fixed MIMs were cut from 9.98 to 9.2 um to make room for the
 coils' own and the leads' capacitance, so the bands stay where they were.
 
-The coupling pulls the angle by about 0.5 degrees at 0.1% and splits the two
+The coupling that matters is that of the closed circuits, each coil with its
+lead pair back to its core's tank ports (the tank is taken as a straight link
+between the two ports), and not that of the coils alone. The script computes
+it over the drawn positions of the four tank ports, with k taken as M over
+the root of the two circuits' own self-inductances (5.05 nH each, winding
+and lead together). It is a free-space estimate, with no substrate or fill.
+You get the assumed route and crossing, and a table of the others, with::
+
+  python3 scripts/coil_coupling.py --route straight --crossed both
+
+The other choices give, with 450 um leads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route of the leads
+     - No ends crossed
+     - One coil's ends crossed
+     - Both coils' ends crossed
+   * - rise, then 45 degrees (assumed)
+     - +0.155%
+     - -0.084%
+     - +0.090%
+   * - up, then across into the inner flat
+     - +0.236%
+     - -0.036%
+     - +0.107%
+
+Across and then up into the bottom flat needs leads of at least 459 um, and
+gives +0.149%, -0.089% and +0.080% with 460 um. Crossing the ends of one coil
+alone gives the least coupling, but it raises that coil's closed-circuit
+inductance by 1.5% against the other's, because the lead then couples to its
+coil in the other sense, and the two tanks would no longer match. With both
+coils crossed, the two circuits stay mirror images. The crossing lengthens
+the lines to 450 and 475 um (0.67 ohm and 94 fF each on average), and each
+circuit makes 5.05 nH against the 5.03 nH of the model's coil and lead.
+
+The coupling pulls the angle by about 0.5 degrees at 0.097% and splits the two
 tanks' losses by about kQ, which the limiting buffers and hard-switched quads
 keep out of the gain match. ``make coupling`` records the error against the
 coupling at tt (see the README).
@@ -187,7 +282,7 @@ Results
 Every figure below comes from one ``signoff run signoff/ditphase.toml`` of
 this release, which simulates the drawn ``dividers`` cell as extracted (with
 capacitance) together with the bias block, the buffers, the top level and the
-coil pair from their schematics, with the coils coupled by 0.1% and the
+coil pair from their schematics, with the coils' windings coupled by 0.097% and the
 receiver's mixer quads on the outputs. The worst value over the three corners is shown.
 The model row compares the phase-domain model, fitted at each corner from
 transistor runs of the same extracted circuit, with those transistors.
@@ -202,85 +297,86 @@ transistor runs of the same extracted circuit, with those transistors.
      - Source
    * - lock at 4.80, 4.88 and 4.96 GHz, drift over the last 20 ns
      - under 1 deg
-     - 0.084 deg
+     - 0.125 deg
      - ss_m40C_1v71, 4.80 GHz
      - extracted
    * - untrimmed quadrature error, equal fine codes, 4.88 GHz
      - within 3 deg
-     - -0.533 deg
+     - -0.485 deg
      - tt_27C_1v80
      - extracted
    * - untrimmed quadrature error, mean plus and minus 3 sigma, 30 samples
      - within 6 deg
-     - +0.38 deg (-1.28 deg)
+     - +0.29 deg (-1.31 deg)
      - tt_27C_1v80
      - extracted, mismatch
    * - phase difference at the pair that lowers it, (0, 31) or (31, 0)
      - at most 75 deg
-     - 67.8 deg
+     - 68.1 deg
      - ff_85C_1v89
      - extracted
    * - phase difference at the pair that raises it
      - at least 105 deg
-     - 111.5 deg
+     - 111.3 deg
      - ff_85C_1v89
      - extracted
    * - drift at the tuning pairs
      - under 1 deg
-     - 0.088 deg
+     - 0.124 deg
      - ss_m40C_1v71
      - extracted
    * - phase-difference ripple, 20 mV peak at 40 MHz on vdd, largest of three pairs
      - at most 2 deg
-     - 0.076 deg
+     - 0.067 deg
      - ff_85C_1v89
      - extracted
    * - least LO swing at the mixer gates across codes
      - at least 250 mV
-     - 782 mV
+     - 555 mV
      - ff_85C_1v89
      - extracted
    * - I to Q swing imbalance across codes
      - within 1 dB
-     - 0.50 dB
+     - 0.29 dB
      - tt_27C_1v80
      - extracted
    * - supply current while locked
      - at most 14 mA
-     - 11.91 mA
+     - 11.86 mA
      - tt_27C_1v80
      - extracted
    * - model against transistors, phase difference at five fine-code pairs
      - within 4 deg
-     - 0.84 deg
+     - 0.81 deg
      - ss_m40C_1v71
      - model against extracted
    * - stretch: lock at 4.70 and 5.06 GHz
      - under 1 deg
-     - 0.082 deg
+     - 0.122 deg
      - ss_m40C_1v71, 5.06 GHz
      - extracted
    * - stretch: untrimmed quadrature error
      - within 1.5 deg
-     - -0.533 deg
+     - -0.485 deg
      - tt_27C_1v80
      - extracted
 
 The same run holds the design to its own rows, which are listed with their
 figures in the README. The one that the model feeds is the lock margin: the
 least distance between the detuning at fine code 0 or 31 and the edge of the
-lock range, on the three channels, is 0.72% of f0 (ss_m40C_1v71, 4.80 GHz,
-fine code 31) against at least 0.7%. The rows on the mixer hold each quad
-within 0.67 dB of its ideal-LO twin, the I to Q gain within 0.006 dB at equal
-codes and the image rejection at 45.8 dB or more with the coils coupled by
-0.1% in either sign. One own row is open: the I to Q gain match at the
-extreme tuning pairs, 0.34 dB at ss against 0.1 dB, which the receiver's
-mixer itself sets (see Driving the mixer).
+lock range, on the three channels, is 1.26% of f0 (ss_m40C_1v71) against at
+least 0.7%. The rows on the mixer hold each quad
+within 0.28 dB of its ideal-LO twin, the I to Q gain within 0.007 dB at equal
+codes and the image rejection at 46.0 dB or more with the coils coupled by
+0.097% in either sign. Two own rows are open: the ripple sidebands (see
+Supply ripple at the IF) and the I to Q gain match at the extreme tuning
+pairs, 0.16 dB at ss against 0.1 dB, which trades against
+the gain over the twin (see Driving the mixer).
 
 The drawn core is signed off on its own by ``signoff run
 signoff/dividers.toml``: no DRC violation in the KLayout deck or Magic's full
 rules, 282 devices and 23 ports matched by LVS, 41,167 um², and a core
-quadrature error of -0.49 deg at worst with the coils coupled by 0.1%.
+quadrature error of -0.48 deg at worst with the coils coupled by 0.097%.
 
 Phase difference against the fine codes
 ---------------------------------------
@@ -290,8 +386,8 @@ Phase difference against the fine codes
 The lines are the model along the pairs (c, 31 - c) at 4.88 GHz, the dots the
 transistor runs of the model bench at the five compared pairs, and the crosses
 the model at those same pairs. The dashed lines are the 75 and 105 degree
-limits of the extreme pairs. The transistors reach 55.0 and 125.0 degrees at
-ss, 63.0 and 117.0 at tt, and 68.1 and 111.9 at ff, because the fine range
+limits of the extreme pairs. The transistors reach 55.9 and 124.1 degrees at
+ss, 63.4 and 116.6 at tt, and 68.4 and 111.6 at ff, because the fine range
 follows the MIM corner (3.83%, 3.20% and 2.48% of f0).
 
 Lock range
@@ -516,34 +612,34 @@ swings, by least squares on 1 + K cos(theta), and prints that figure as
      - (31, 0)
      - Largest difference
    * - tt_27C_1v80
-     - 0.38
+     - 0.36
      - 0.41
-     - 116.97 / 117.56
-     - 103.77 / 103.77
-     - 76.22 / 76.23
-     - 63.02 / 62.44
-     - 0.59 deg
+     - 116.63 / 117.23
+     - 103.59 / 103.59
+     - 76.40 / 76.41
+     - 63.37 / 62.77
+     - 0.60 deg
    * - ss_m40C_1v71
-     - 0.46
-     - 0.39
-     - 125.01 / 125.85
-     - 108.05 / 108.05
-     - 71.95 / 71.95
-     - 54.98 / 54.15
-     - 0.84 deg
+     - 0.45
+     - 0.45
+     - 124.11 / 124.92
+     - 107.63 / 107.63
+     - 72.37 / 72.37
+     - 55.87 / 55.08
+     - 0.81 deg
    * - ff_85C_1v89
-     - 0.30
+     - 0.28
      - 0.47
-     - 111.88 / 111.62
-     - 101.11 / 101.11
-     - 78.88 / 78.89
-     - 68.11 / 68.38
-     - 0.26 deg
+     - 111.57 / 111.33
+     - 100.95 / 100.95
+     - 79.04 / 79.05
+     - 68.43 / 68.67
+     - 0.24 deg
 
-K lies between 0.30 and 0.46, below the 2/pi that ideal switching of the quad
+K lies between 0.28 and 0.45, below the 2/pi that ideal switching of the quad
 would give. The swing law fits the runs to about 0.13 rms, since the swing
-also rises with frequency across the lock range, and its K runs the other way
-over the corners (0.47 at ff, where the phase gives 0.30, and 0.39 at ss against 0.46), because the
+also rises with frequency across the lock range, and its K does not follow the phase
+over the corners (0.47 at ff, where the phase gives 0.28, and 0.45 at ss, where it gives 0.45), because the
 oscillator's amplitude there is not held by its tail current. A model with K
 from the swings overstated the extreme pairs by 4.4 degrees at ff.
 
@@ -593,20 +689,24 @@ and an on-chip balun divider.
        from it
      - the transistor runs show an injection ratio near 0.4 rather than the
        2/pi of ideal switching, and the lock range falls below the plan's 5%.
-       The band offset plus the fine detuning stays at least 0.72% inside it
+       The band offset plus the fine detuning stays at least 1.26% inside it
        on every channel.
    * - buffers AC-coupled onto the mixer gates, with a gate bias from a
        replica of one switch finger above the mixer's common mode
      - a CML level that the buffer sets cannot switch an nfet_01v8 passive
        mixer at all three corners, and the switch threshold moves by 0.14 V
        over them
-   * - buffer loads of 400 ohm and a tail without a cascode, with MIMs from
+   * - buffer loads of 370 ohm and a tail without a cascode, with MIMs from
        each gate to the opposite drain
-     - the gates must swing about 0.9 V peak differential, and the drains'
-       larger swing would load the tank through the pair's Cgd in step with
-       the tank's own swing
-   * - coils 902 um apart with 20 um leads, and the fixed tank MIMs cut to
-       9.2 um
+     - the drains' swing would load the tank through the pair's Cgd in step
+       with the tank's own swing, and larger loads put the pair in triode at
+       ss
+   * - 0.67 kohm gate resistors on a vgate driven straight from its replica
+       into about 21 pF
+     - the loads tie the drains' common mode to vdd, and a 5.3 kohm gate
+       resistor passed half of its 40 MHz ripple to the mixer gates
+   * - coils 902 um apart with 20 um leads whose ends cross at both coils,
+       and the fixed tank MIMs cut to 9.2 um
      - a 1% coupling between the coils moves the angle by 6 degrees, and the
        coils' and leads' own capacitance would otherwise squeeze the bands
 

@@ -514,3 +514,308 @@ the corners and crossings (G1 to G8).
        to 9.2 um so that the tank keeps its capacitance and the band plan.
      - ``scripts/coil_coupling.py`` and its tests; every row.
      - met: 0.65 ohm leads, locked tank swing at least 725 mV (744 mV before), every row but G1's met
+
+Review of the receiver front end
+--------------------------------
+
+The mixer drive, the coil pair and the model after the receiver change were
+run as a receiver meets them, on the extracted core with the reviewers' own
+decks, and the plan for the LO path, the drawn blocks and the margins was then
+read against those runs (H1 to H8, P1 to P5). The figures in the failing
+cases are the reviewers'; the status column gives this project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - 20 mV peak at 40 MHz on vdd, codes (16, 16): the gates' common mode
+       carries 9.1 mV and I + jQ sidebands of -45.6 dBc at the wanted IF plus
+       and minus 40 MHz at tt, while the phase moves by 0.022 degrees.
+     - major
+     - Split the paths with diagnostic decks, then hold the gates' common
+       mode against the supply. Own row on the sidebands at every corner.
+     - Own rows ``ripple_sidebands`` and ``ripple_sideband_floor`` from the
+       supply bench's record; ``make ripple-split``.
+     - open: -54.3 dBc at ss, -58.7 dBc at tt, -63.5 dBc at ff, worst of three pairs (-44.8 dBc before); four attempts in doc/attempts, listed in signoff/pending
+   * - H2
+     - A 5 ns carrier dropout at (4, 28) inverts the quadrature sign, and the
+       image rejection, which takes the larger sideband over the smaller,
+       cannot show it.
+     - major, for the trim loop
+     - A signed image rejection read by the loop, and a dropout case.
+     - The trim loop's work.
+     - open: not built yet
+   * - H3
+     - The coils' coupling leaves out their leads: 0.16% with straight
+       leads and 0.34% routed up and then across, where the image rejection
+       falls to 35 dB.
+     - major
+     - The datasheet states the leads' route and the winding sense, the
+       coupling script sums the closed circuits, and the rows run at the
+       computed coupling in either sign.
+     - ``scripts/coil_coupling.py`` and its tests (a hand-worked pair of
+       closed loops); own rows ``image_rejection``, ``coupled_quadrature``,
+       ``coupled_tuning_low`` and ``coupled_tuning_high`` at
+       coil_k = -0.00097 and 0.00097; ``make coupling``.
+     - met: the closed circuits couple by 0.090% (0.097% between the windings) with both coils' ends crossed; image rejection 46.0 dB, error within 0.485 deg, pairs at 68.7 and 111.3 deg in either sign
+   * - H4
+     - The model misses the transistors by 6.73 degrees at ss on the
+       4.80 GHz channel in another band, and it takes K from a phase point
+       that it is compared on.
+     - major
+     - f0 and the lock range measured in each band that a channel uses, no
+       phase point in the fit.
+     - The margin work's model row.
+     - open: not built yet
+   * - H5
+     - At ss after a 1 us supply ramp the gate level is 25 mV low 0.7 us
+       after lock, and the 50 ns benches measure it 5 to 9 mV short.
+     - major, at start-up
+     - Faster vbuf and vgate lines, ``gate_settled`` against the settled
+       level, the power-up run's gate-level time.
+     - The start-up and power-down work.
+     - open: not built yet
+   * - H6
+     - ss, (16, 16): the buffer pair's drain falls 38 mV into triode for 18%
+       of each cycle.
+     - moderate
+     - A lower vbuf at ss, with the tail's margin kept at ff; a transient
+       row on the pair.
+     - Own row ``buffer_pair_margin`` (least Vds - Vdsat of the four pair
+       devices over the last 20 ns of the quadrature bench) beside
+       ``tail_margin``.
+     - met: 131.5 mV at ss with the tail 78.0 mV above vdsat at ff
+   * - H7
+     - ss, (0, 31), gates 0.25 V lower: the gain match is 0.051 dB while the
+       quads convert 1.53 dB over their twins, so the recorded reason for
+       ``tuning_gain_match`` being out of reach was wrong.
+     - moderate
+     - The record states the conflict between ``tuning_gain_match`` and
+       ``mixer_gain``; no row is eased.
+     - ``doc/failures.rst``, the third attempt's record and
+       ``signoff/pending``.
+     - done: the records state the conflict; the row stays open
+   * - H8
+     - ss, 4.80 GHz: ``lock_margin`` takes band 1 while the benches pick
+       band 0.
+     - minor
+     - Every margin taken in the band that the search picks.
+     - The margin work.
+     - open: not built yet
+   * - P1
+     - A clean rail for the buffers reaches only -56 dBc, a stiff vgate
+       about 1 dB more, and the estimator's floor lay only 8.5 dB under the
+       row.
+     - major
+     - Split the paths before the redesign and give each its share; the
+       floor 20 dB under the row.
+     - ``make ripple-split``; own row ``ripple_sideband_floor``.
+     - split done; the floor reads -124.6 dBc at worst, 64 dB under the row; the sidebands stay open (H1)
+   * - P2
+     - A pole that rejects 40 MHz by 30 dB needs at least 126 ns, so a
+       filtered line cannot settle inside a bench.
+     - major
+     - Lines disturbed less, vgate out of the filter rows, settled level
+       from a long run.
+     - The start-up and power-down work.
+     - open: not built yet
+   * - P3
+     - The nearest band is the wrong band: at ss, 4.80 GHz, band 1 on its
+       narrow side leaves 0.60 to 0.66% against 1.17% in band 0.
+     - major
+     - One rule for the search, the margin row and the datasheet: the least
+       offset relative to the lock range on the carrier's side.
+     - The margin work.
+     - open: not built yet
+   * - P4
+     - One K cannot follow the corners from lock range and swing.
+     - major
+     - A second term of the law fixed by the two measured lock edges.
+     - The margin work's model row.
+     - open: not built yet
+   * - P5
+     - The planned additions would bring CI near 44 minutes.
+     - major, estimate
+     - Each new row states its CPU minutes; figures of one operating point
+       come from one deck per corner.
+     - The README's CPU figures.
+     - done for this change: the sideband and pair rows take their figures
+       from the supply and quadrature records that CI already makes (no new
+       run)
+
+Review of the LO-path change
+----------------------------
+
+The split of the ripple's paths (``make ripple-split``), the two new rows and
+a first candidate for the buffer (a pfet_01v8 pair and tail referenced to vdd,
+with its loads returned to vss) were handed, with the specification, to one
+reviewer with no part in them. It ran 15 transistor runs of its own at the
+corners and crossings (L1 to L8). The candidate was dropped on its findings,
+and the buffer that was built instead is described under L1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The pfet-pair buffer misses -60 dBc at ss (-57.0 dBc), at ss 85 C
+       1.71 V (-54.3 dBc) and at tt with high passives (-57.3 dBc).
+     - blocker
+     - The candidate was dropped. The buffer keeps its nfet pair, and the
+       gate resistors fall to about 0.67 kohm on a vgate taken straight from
+       the switch-finger replica into a bank of MIMs (reviewed again as M1
+       to M8).
+     - Own row ``ripple_sidebands`` at every corner; ``make ripple-split``
+       prints the candidates.
+     - open: -54.3 dBc at ss with the buffer that was kept (2.5 mA tails, see M1 and M2)
+   * - L2
+     - The pfet pair enters triode (-43 mV at ss, -105 mV at ss 85 C 1.71 V),
+       which turns ripple into 0.26 to 0.44% of LO amplitude modulation.
+     - major
+     - Dropped with the candidate. In the nfet buffer that was kept, a lower
+       vbuf and 8% lower loads keep the pair out of triode at ss.
+     - Own row ``buffer_pair_margin``.
+     - met: 131.5 mV at ss
+   * - L3
+     - The pfet buffer adds 0.16 to 0.19 degrees of common phase ripple
+       (-57 to -55 dBc by itself), against 0.055 degrees for the nfet
+       buffer.
+     - major
+     - Dropped with the candidate. Every candidate is judged on the
+       sidebands of I + jQ, which hold amplitude and phase together.
+     - Own row ``ripple_sidebands``.
+     - closed with the candidate
+   * - L4
+     - The sidebands at the tuning pairs are far worse: -52 dBc at ss,
+       4.96 GHz, (0, 31), where 0.29 degrees of common phase ripple alone
+       gives -52 dBc, because the dividers' phase is most sensitive to f0
+       near the lock edge.
+     - major
+     - The supply bench writes the IF outputs of all three pairs. The row
+       at equal codes holds the buffer's paths, and a second row takes the
+       worse tuning pair.
+     - Own rows ``ripple_sidebands`` and ``ripple_sidebands_tuning``.
+     - the row takes the worst of the three pairs at 4.88 GHz (-54.3 dBc at ss); the edge channels stand in signoff/pending as an own row not built
+   * - L5
+     - The pfet buffer's quads convert +1.16 to +1.85 dB over their twins,
+       past ``mixer_gain``.
+     - major
+     - Dropped with the candidate.
+     - Own rows ``mixer_gain`` and ``mixer_gain_common_mode``.
+     - closed with the candidate
+   * - L6
+     - Lines referenced to vdd cannot be pulled to vss in power-down (16 to
+       19 mA would flow), and the candidate's tail took 9 to 10 us to start.
+     - blocker for power-down
+     - Dropped with the candidate. The buffer that was kept has no line
+       referenced to vdd.
+     - The start-up and power-down work.
+     - closed with the candidate
+   * - L7
+     - The floor read on the ideal-LO twin cannot fail: it measures the
+       estimator and the time step, not the circuit. The real pair with the
+       ripple off reads -111 to -113 dBc at ss.
+     - minor
+     - The twin's reading stays the floor row, as asked, and is described as
+       the estimator's floor on the same record. A ripple-off run would cost
+       a run a corner and is not added.
+     - Own row ``ripple_sideband_floor``; the estimator's tests.
+     - kept as asked; -124.6 dBc at worst
+   * - L8
+     - A window of 37.5 to 40 ns reads a -60.0 dBc sideband as -50.9 to
+       -53.4 dBc beside a -40 dBc tone at the IF plus 80 MHz, because the
+       fit leaves out the second order.
+     - minor
+     - The fit refuses a window that is not a whole number of ripple
+       periods; the bench takes 50 ns, two periods.
+     - ``test_sideband_window_too_short``.
+     - fixed
+
+A second reviewer with no part in it then tried to break the next candidate:
+0.67 kohm gate resistors on a vgate driven straight from its replica into
+about 20 pF, with 3.5 mA tails to pay for the LO's loss (M1 to M8, 18 runs
+of its own at the corners and crossings). The 3.5 mA tails were dropped on
+its findings, and the gate resistors and vgate were kept with 2.5 mA tails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - ss, (16, 16): 3.5 mA through 370 ohm puts the buffer pair 48 mV into
+       triode (-103 mV at ss 85 C 1.71 V).
+     - blocker
+     - Tails back at 2.5 mA.
+     - Own row ``buffer_pair_margin``.
+     - met: 131.5 mV at ss
+   * - M2
+     - ff: the 3.5 mA tail sits 36 mV above vdsat (20.6 mV at ff 85 C
+       1.71 V).
+     - blocker
+     - Tails back at 2.5 mA.
+     - Own row ``tail_margin``.
+     - met: 78.0 mV at ff
+   * - M3
+     - The extreme pairs at ss read -57.8 and -57.2 dBc, where (16, 16)
+       read -62.3 dBc.
+     - blocker
+     - None found: the row takes the worst pair and stays open.
+     - Own row ``ripple_sidebands``.
+     - open: -54.3 dBc at ss with 2.5 mA tails
+   * - M4
+     - At the crossings ff 85 C 1.71 V and ff 85 C 1.89 V with high
+       passives the sidebands read -59.2 to -57.4 dBc.
+     - major
+     - Kept as a record of the crossings; the row is open at the corners.
+     - ``make crossings`` runs the quadrature and tuning benches only, not
+       the supply bench.
+     - not run on the design that was kept
+   * - M5
+     - With the dividers on a clean supply ss reads -50.7 dBc: the pass at
+       (16, 16) rests on a partial cancellation between the buffer path and
+       the dividers' path, which the extreme pairs undo.
+     - major
+     - None found within the gate resistor and vgate levers; the buffer
+       path alone must come about 10 dB down.
+     - ``make ripple-split``; ``doc/failures.rst``.
+     - open
+   * - M6
+     - The diagnostic decks' tail and pair margins came from the band
+       search's stand-in devices, not from the buffers.
+     - moderate
+     - Margins are taken from the project's benches on the real circuit,
+       never from the diagnostic decks.
+     - Own rows ``tail_margin`` and ``buffer_pair_margin``.
+     - met on the sign-off run
+   * - M7
+     - 3.5 mA tails leave about 0.2 mA under 14 mA.
+     - moderate
+     - Tails back at 2.5 mA.
+     - Row on the supply current.
+     - met: 11.86 mA at tt
+   * - M8
+     - At ff 85 C 1.89 V with high passives the quads convert 1.01 dB over
+       their twins at (0, 31).
+     - minor
+     - Listed with the crossings.
+     - ``make crossings``, ``signoff/pending``.
+     - met: +0.63 dB with 2.5 mA tails (make crossings on this release)

@@ -299,13 +299,19 @@ run at ss with the coils at +0.1%, are recorded in ``doc/attempts``:
 The ideal-LO reference pair driven at the same angles in the same transient
 gives 0.309 dB at 54.57 degrees and -0.307 dB at 124.57 degrees (``signoff
 sim signoff/ditphase.toml quadrature --corner ss_m40C_1v71 --at
-ref_angle_deg=54.57,124.57``), so the real LO adds at most 0.03 dB. Two 50%
-quads on one RF node load each other unevenly away from quadrature, which no
-LO can undo. An earlier state of the change (1.25 ohm leads, squeezed bands)
-gave 0.299, 0.264 and 0.305 dB for the same three attempts at 61.4 and 117.8
-degrees, against 0.285 dB for the reference (a copy of that run's ss
-quadrature deck with the reference's Q delayed by those angles). The row stays open in
-``signoff/pending`` with the design's figure.
+ref_angle_deg=54.57,124.57``), so at this gate bias the real LO adds at most
+0.03 dB to what the shared RF node does. That does not make the row out of
+reach for every LO, as an earlier version of this note said. With the mixer
+gates 0.25 V lower the match at the extreme pairs is 0.051 dB at ss (0.168 dB
+at 0.15 V lower, 0.018 dB at ff), because each switch then conducts for 41%
+of the period instead of 52% and the I and Q quads overlap less. The quads
+then convert 1.53 dB over their 50% twins at ss, past the 1 dB of the own row
+``mixer_gain``. These figures come from the decks of the review of the
+receiver front end, not from a run of this project. The two own rows
+conflict at the gate biases tried, so ``tuning_gain_match`` stays open with
+the design's figure and no row is eased. An earlier state of the change
+(1.25 ohm leads, squeezed bands) gave 0.299, 0.264 and 0.305 dB for the same
+three attempts at 61.4 and 117.8 degrees, against 0.285 dB for the reference.
 
 Gain over the twin at a crossing
 --------------------------------
@@ -316,8 +322,10 @@ quads convert 1.12 dB over their ideal-LO twins at the tuning pairs, past the
 1 dB of ``tuning_mixer_gain``, with 918 mV at the gates. Feeding the
 gate-bias replica 150 uA instead of 100 uA (pfet Mpg W 120 um) lifts
 ``vgate`` by about 35 mV and gives 0.92 dB in the same crossing's tuning run
-on a copy of the project. That change has not been run at the corners, so the
-design keeps 100 uA and the crossing stays listed in ``signoff/pending``.
+on a copy of the project. That change was not taken. The 0.67 kohm gate
+resistors of the LO-path change lower the LO at the gates to 704 mV at that
+crossing, and the quads there now convert +0.63 dB over their twins (``make
+crossings`` on that release), so the crossing has left ``signoff/pending``.
 
 Tanks start without the kick
 ----------------------------
@@ -330,3 +338,43 @@ band 0 already swings 0.52 V in the first window (12 to 18 ns), against 27 to
 36 ns from round-off to 0.25 V in the first cut. What now breaks the balance
 so early has not been found. The benches keep the .ic, and the test stays in
 as a listed miss (``xfail``) until the cause is known.
+
+Supply ripple at the IF
+-----------------------
+
+A 20 mV peak ripple at 40 MHz on vdd moved the LO's phase by only 0.02 to
+0.07 degrees, so the specification's supply row passed, but it put sidebands
+of -44.8 dBc beside the wanted IF of I + jQ at ss. The buffers' loads tie the
+drains' common mode to vdd, and the 0.5 pF coupling MIMs with the 5.3 kohm
+gate resistors (a high-pass near 50 MHz) passed about half of it to the mixer
+gates, 9 to 10 mV at 40 MHz, which moves the switches' conduction and so the
+gain. ``make ripple-split`` runs the circuit with each block's supply or bias
+line replaced by an ideal copy in turn (diagnostic decks only). With the
+buffers on a clean supply ss still read -55.0 dBc, from the dividers' tank
+common mode entering the buffer inputs, and only buffers and dividers clean
+together reached -91 dBc.
+
+Four designs were run (``doc/attempts``): the buffer as built, a pfet pair
+with its loads returned to vss (-57.0 dBc at ss, but +1.2 to +1.5 dB of gain
+over the twins and a pair in triode), 0.67 kohm gate resistors on a stiff
+vgate with 3.5 mA tails (-57.6 dBc at ss, but the pair in triode at ss and
+the tail 36.9 mV above vdsat at ff), and the same gate resistors and vgate
+with the 2.5 mA tails, which is committed: -58.7 dBc at tt, -54.3 dBc at ss
+and -63.5 dBc at ff. The row stays in ``signoff/pending`` with that figure.
+The buffer path alone stays about 10 dB over the row at ss, and what brings
+(16, 16) to -62.5 dBc there is a partial cancellation with the dividers' path
+that the extreme code pairs undo, so a fix has to take the drains' common
+mode off the supply itself.
+
+Buffer pair in triode at ss
+---------------------------
+
+At ss the buffer pair's drains swing from 0.60 to 1.66 V while vbuf sat at
+1.33 V, so the conducting device left saturation for about a fifth of each
+LO cycle (-57.5 mV at worst, ``buffer_pair_margin``). vbuf's replica
+resistor was cut from 2 to 1.3 um (about 90 mV lower) and the loads from 5.8
+to 5.3 um (about 370 ohm), which gave +16.6 mV at ss with the buffer tail
+78 mV above vdsat at ff. A lower vbuf alone trades the pair's margin at ss
+one for two against the tail's at ff, which is why the loads moved too. With
+the lower gate resistors of this release the LO is smaller and the margin at
+ss is 131 mV.

@@ -63,6 +63,15 @@ TUNING_MIXER = {
     "tuning_high.dat": (-5.40, -5.43, -6.10, -6.20, 0.5, 1),
 }
 
+# Ripple sideband cases: the wanted tone's sign, then the upper and lower sidebands of I + jQ in dBc
+# for the real pair and for the ideal-LO twin, over 50 ns after a 2 ns lead
+SIDEBAND_LEAD_S = 2e-9
+SIDEBAND_LENGTH_S = 50e-9
+SIDEBANDS = {
+    "sideband_upper": (1, -52.0, -61.0, -95.0, -88.0),
+    "sideband_lower": (-1, -66.0, -47.5, -84.0, -101.0),
+}
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
@@ -250,6 +259,52 @@ def mixer_cases(rng):
                 time, mixer_columns(time, MIXER_GAINS["mixer_gain_i"]), "%.5f", cut=True)
 
 
+def sideband_pair(time, sign, upper_dbc, lower_dbc, amplitude, phase_deg):
+    """I and Q whose I + jQ holds the wanted tone at sign * IF with the given sidebands 40 MHz either side.
+
+    Around it sit what the bench records carry too: an image 38 dB down, a DC offset, the ripple itself,
+    a third IF harmonic, the LO and RF feedthrough at the GHz, and a slow creep of the gain.
+    """
+    wanted = sign * IF_HZ
+    creep = 1 + 0.004 * (time - time[-1] / 2) / time[-1]
+    baseband = amplitude * creep * np.exp(1j * (2 * np.pi * wanted * time + np.radians(phase_deg)))
+    for offset, level in ((RIPPLE_HZ, upper_dbc), (-RIPPLE_HZ, lower_dbc)):
+        baseband += amplitude * 10 ** (level / 20) * np.exp(1j * (2 * np.pi * (wanted + offset) * time + 0.7))
+    baseband += amplitude * 10 ** (-38 / 20) * np.exp(-1j * 2 * np.pi * wanted * time)
+    baseband += 0.02 * amplitude * (1 + 1j)
+    baseband += 0.01 * amplitude * np.exp(1j * 2 * np.pi * RIPPLE_HZ * time)
+    baseband += 0.003 * amplitude * np.exp(1j * 2 * np.pi * 3 * wanted * time)
+    i = baseband.real + 0.3 * amplitude * np.cos(2 * np.pi * FIN / 2 * time) + 0.1 * amplitude * np.cos(
+        2 * np.pi * SUM_HZ * time)
+    q = baseband.imag + 0.3 * amplitude * np.sin(2 * np.pi * FIN / 2 * time + 0.3)
+    return i, q
+
+
+def coarse_grid(rng, length):
+    steps = rng.uniform(4e-12, 6e-12, size=int(length / 4e-12) + 2)
+    time = np.round(np.concatenate(([0.0], np.cumsum(steps))), 14)
+    return np.append(time[time < length - 1e-12], length)
+
+
+def sideband_cases():
+    rng = np.random.default_rng(SEED + 1)
+    length = round(SIDEBAND_LENGTH_S + SIDEBAND_LEAD_S, 14)
+    for name, (sign, upper, lower, floor_upper, floor_lower) in SIDEBANDS.items():
+        time = coarse_grid(rng, length)
+        if_i, if_q = sideband_pair(time, sign, upper, lower, 0.004, 20.0)
+        ref_i, ref_q = sideband_pair(time, sign, floor_upper, floor_lower, 0.005, -50.0)
+        description = (f"I + jQ at {sign:+d} * IF with sidebands {upper:+.1f} dBc above and {lower:+.1f} dBc "
+                       f"below, the twin's at {floor_upper:+.1f} and {floor_lower:+.1f} dBc")
+        mixer_table(f"{name}.dat", description, time, {"if_i": if_i, "if_q": if_q, "ref_i": ref_i, "ref_q": ref_q},
+                    "%.6e")
+
+    # Write 5 ns of the first case, cut short
+    time = coarse_grid(rng, 5e-9)
+    if_i, if_q = sideband_pair(time, 1, -52.0, -61.0, 0.004, 20.0)
+    mixer_table("sideband_cut.dat", "5 ns of sideband_upper, cut halfway along its last row", time,
+                {"if_i": if_i, "if_q": if_q, "ref_i": if_i, "ref_q": if_q}, "%.6e", cut=True)
+
+
 def main():
     os.makedirs(CASES, exist_ok=True)
     rng = np.random.default_rng(SEED)
@@ -315,6 +370,9 @@ def main():
 
     # Write the mixer cases
     mixer_cases(rng)
+
+    # Write the ripple sideband cases
+    sideband_cases()
 
 
 if __name__ == "__main__":

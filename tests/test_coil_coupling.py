@@ -136,3 +136,118 @@ def test_bad_geometry_is_refused(turns, width_um):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "coil_coupling:" in result.stderr
+
+
+@pytest.fixture(scope="module")
+def pair():
+    return coils.CoilPair(3, 308 * UM, WIDTH, SPACING, THICKNESS, 450 * UM, 20 * UM, 30 * UM, 902 * UM)
+
+
+def rectangle_circuit(shift):
+    """Ports 10 um apart, two 350 um lines 5 um wide and a straight 10 um coil across their ends."""
+    offset = np.array([shift, 0.0])
+    port_p, port_n = np.array([-5 * UM, 0.0]) + offset, np.array([5 * UM, 0.0]) + offset
+    p_line = np.array([[-5 * UM, 0.0], [-5 * UM, 350 * UM]]) + offset
+    n_line = np.array([[5 * UM, 0.0], [5 * UM, 350 * UM]]) + offset
+    coil = np.array([[-5 * UM, 350 * UM], [5 * UM, 350 * UM]]) + offset
+    return coils.closed_circuit(port_p, port_n, p_line, n_line, coil, False, 5 * UM, 5 * UM)
+
+
+def test_closed_rectangles_by_hand():
+    # Two 10 x 350 um circuits 50 um apart, wound the same way. Grover's parallel filaments,
+    # M(l, d) = mu0 l / 2 pi (asinh(l/d) - sqrt(1 + d^2/l^2) + d/l), with mu0 l / 2 pi = 7e-11 H:
+    # M(350, 50) = 7e-11 x 1.776825 = 124.378 pH, M(350, 60) = 7e-11 x 1.620844 = 113.459 pH,
+    # M(350, 40) = 7e-11 x 1.973227 = 138.126 pH. The lines: like pairs 50 um apart add, the
+    # unlike pairs 60 and 40 um apart subtract: 2 x 124.378 - 113.459 - 138.126 = -2.8294 pH.
+    # The coil segments and the links through the tank lie collinear, 40 um apart, and add
+    # 1e-7 x (60 ln 60 + 40 ln 40 - 2 x 50 ln 50) um = +0.20136 pH each.
+    # Each coil against the other's link, 354 um apart: -1e-7 x 10 x 10 / 353.55 um = -0.02828 pH each.
+    # M = -2.8294 + 2 x 0.20136 - 2 x 0.02828 = -2.4833 pH.
+    # L of one circuit: bars of 365.63 pH (350 um) and 3.7414 pH (10 um, 5 x 1.26 um), less the
+    # lines' 229.38 pH and the short sides' 0.0286 pH, twice each: 2 x (365.63 + 3.7414 - 229.38
+    # - 0.0286) = 279.93 pH, so k = -2.4833 / 279.93 = -0.008871.
+    first, second = rectangle_circuit(0.0), rectangle_circuit(50 * UM)
+    mutual = coils.mutual_inductance(first.segments, second.segments)
+    inductance = coils.self_inductance(first.segments, first.widths, THICKNESS)
+    print(f"rectangles M {mutual * 1e12:+.4f} pH, L {inductance * 1e12:.2f} pH", flush=True)
+    assert len(first.starts) == 4
+    assert mutual == pytest.approx(-2.4833e-12, rel=1e-3)
+    assert inductance == pytest.approx(279.93e-12, rel=1e-3)
+    assert mutual / inductance == pytest.approx(-0.008871, rel=1e-3)
+    assert sum(coils.coupling_terms(first, second).values()) == pytest.approx(mutual, rel=1e-9)
+
+
+def test_routes_take_the_lead_length(pair):
+    for route in ("straight", "up-across"):
+        centre, coil_centre, normal = coils.lead_route(route, np.array([-52.37, 34.2]) * UM, -451 * UM, pair)
+        length = np.sum(np.linalg.norm(np.diff(centre, axis=0), axis=1))
+        print(f"{route}: {length / UM:.2f} um, coil at {coil_centre[1] / UM:.1f} um", flush=True)
+        assert length == pytest.approx(pair.lead_length, rel=1e-9)
+        assert coil_centre[0] == pytest.approx(-451 * UM)
+        assert np.linalg.norm(centre[-1] - centre[-2]) == pytest.approx(pair.pitch)
+    with pytest.raises(coils.GeometryError):
+        coils.lead_route("across-up", np.array([-52.37, 34.2]) * UM, -451 * UM, pair)
+
+
+def test_crossing_one_coil_flips_the_coil_term(pair):
+    plain = coils.closed_coupling("straight", "none", pair)
+    crossed = coils.closed_coupling("straight", "q", pair)
+    print("k plain {:+.5f}, Q crossed {:+.5f}".format(plain["k"], crossed["k"]), flush=True)
+    assert [coils.winding_sense(circuit) for circuit in plain["circuits"]] == ["cw", "ccw"]
+    assert [coils.winding_sense(circuit) for circuit in crossed["circuits"]] == ["cw", "cw"]
+
+    # Flip the coil terms of Q and keep the lead-to-lead term
+    assert plain["terms"]["coil", "coil"] > 0
+    assert crossed["terms"]["coil", "coil"] == pytest.approx(-plain["terms"]["coil", "coil"], rel=1e-9)
+    assert crossed["terms"]["lead", "coil"] == pytest.approx(-plain["terms"]["lead", "coil"], rel=1e-9)
+    assert plain["terms"]["lead", "lead"] > 0
+    assert crossed["terms"]["lead", "lead"] == pytest.approx(plain["terms"]["lead", "lead"], rel=0.05)
+    assert abs(crossed["k"]) < 0.7 * abs(plain["k"])
+
+    # Check the parts against the whole and the closed rings against the coils alone
+    for result in (plain, crossed):
+        first, second = result["circuits"]
+        assert result["mutual"] == pytest.approx(coils.mutual_inductance(first.segments, second.segments), rel=1e-9)
+    ring = coils.self_inductance(plain["circuits"][0].part(coil=True), WIDTH, THICKNESS)
+    assert plain["terms"]["coil", "coil"] / ring == pytest.approx(0.00108, rel=0.05)
+
+
+def run_script(*arguments):
+    print("coil_coupling.py " + " ".join(arguments), flush=True)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True)
+
+
+def test_cli_prints_the_closed_circuit_coupling(pair):
+    result = run_script("--route", "up-across", "--crossed", "q")
+    assert result.returncode == 0, result.stderr
+    assert "up-across leads, ends crossed at coil Q" in result.stdout
+    line = next(line for line in result.stdout.splitlines() if line.startswith("closed-circuit k"))
+    expected = coils.closed_coupling("up-across", "q", pair)["k"]
+    assert float(line.split()[2]) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [("--centre-spacing", "300"), ("--route", "across-up"),
+                                       ("--lead-length", "200")])
+def test_cli_refuses_a_bad_closed_circuit(arguments):
+    result = run_script(*arguments)
+    assert result.returncode != 0
+    assert "coil_coupling:" in result.stderr
+
+
+def test_tank_ports_match_the_layout():
+    gds = ROOT / "build" / "layout" / "dividers.gds"
+    import klayout.db as database
+
+    assert gds.exists(), f"{gds} is missing: run make layout"
+    layout = database.Layout()
+    layout.read(str(gds))
+    labels = {}
+    for layer in layout.layer_indexes():
+        for shape in layout.cell("dividers").shapes(layer).each():
+            if shape.is_text():
+                labels[shape.text.string] = (shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+    print("ports " + ", ".join(f"{name} {labels[name]}" for name in ("ti_p", "ti_n", "tq_p", "tq_n")), flush=True)
+    for side in ("i", "q"):
+        for port, name in zip(coils.TANK_PORTS[side], (f"t{side}_p", f"t{side}_n")):
+            assert labels[name][0] == pytest.approx(port[0], abs=0.01)
+            assert labels[name][1] + 0.6 == pytest.approx(port[1], abs=0.01)

@@ -15,7 +15,8 @@ DECK = """* bench
 .subckt ditphase vdd vss carrier_p carrier_n
 xbias vtail vcasc vdd vss bias
 xdividers vdd vss carrier_p carrier_n vtail vcasc dividers
-xbuf vtail vcasc vdd vss cml_buffer
+xbuf_i ti_p ti_n vtail vdd vss cml_buffer
+xbuf_q tq_p tq_n vtail vdd vss cml_buffer
 .ends ditphase
 xdut vdd 0 carrier_p carrier_n ditphase
 .end
@@ -38,9 +39,11 @@ XMT1 mid vtail vss vss {NFET} L=0.5 W=100 nf=10
 XMT2 mid vtail vss vss {NFET} L=0.5 W=100
 + nf=10
 .ends
-.subckt cml_buffer vtail vcasc vdd vss
-XMC src vcasc mid vss {NFET} L=0.15 W=40 nf=4
-XMT1 mid vtail vss vss {NFET} L=0.5 W=100 nf=10
+.subckt cml_buffer in_p in_n vtail vdd vss
+XM1 dn in_p src vss {NFET} L=0.15 W=40 nf=4
+XM2 dp in_n src vss {NFET} L=0.15 W=40 nf=4
+XMT1 src vtail vss vss {NFET} L=0.5 W=100 nf=10
+XMT2 src vtail vss vss {NFET} L=0.5 W=100 nf=10
 .ends
 """
 
@@ -61,11 +64,14 @@ X7 xq_tail carrier_n xq_s vss {NFET} l=0.15 w=7.5
 X8 xq_sd carrier_p xq_tail vss {NFET} l=0.15 w=7.5
 C0 xi_mid vss 1f
 .ends
-.subckt cml_buffer vtail vcasc vdd vss
-XMC src vcasc mid vss {NFET} L=0.15 W=40 nf=4
-XMT1 mid vtail vss vss {NFET} L=0.5 W=100 nf=10
+.subckt cml_buffer in_p in_n vtail vdd vss
+XM1 dn in_p src vss {NFET} L=0.15 W=40 nf=4
+XM2 src in_n dp vss {NFET} L=0.15 W=40 nf=4
+XMT1 src vtail vss vss {NFET} L=0.5 W=100 nf=10
 .ends
 """
+
+PAIRS = [f"m.xdut.{buffer}.{device}.m{NFET}" for buffer in ("xbuf_i", "xbuf_q") for device in ("xm1", "xm2")]
 
 
 def run_folder(tmp_path, cells, deck=DECK):
@@ -85,11 +91,11 @@ def test_schematic_names(tmp_path):
     lines = probe_lines(tmp_path)
     assert lines[0] == "*ng_script"
 
-    # Tail mirrors and cascodes of both cores and the buffer, not the bias diode
+    # Tail mirrors and cascodes of both cores and both buffers, not the bias diode
     probed = [line for line in lines if line.startswith("let tail_margins[")]
-    assert len(probed) == 8
+    assert len(probed) == 10
     assert any("abs(@m.xdut.xdividers.xq.xmt2.msky130_fd_pr__nfet_01v8[vds])" in line for line in probed)
-    assert any("@m.xdut.xbuf.xmc.msky130_fd_pr__nfet_01v8[vdsat]" in line for line in probed)
+    assert any("@m.xdut.xbuf_q.xmt2.msky130_fd_pr__nfet_01v8[vdsat]" in line for line in probed)
     assert not any("xbias" in line or "xq1" in line for line in lines)
 
     # Each core's tail current sums its own mirror devices only
@@ -120,6 +126,54 @@ def test_extracted_names(tmp_path):
     assert "let drain_xi = v(xdut.xdividers.xi_s) - v(xdut.xdividers.xi_sd)" in quad
     assert "let drain_xq = v(xdut.xdividers.xq_s) - v(xdut.xdividers.xq_sd)" in quad
 
+    # A pair device named source first still reads drain above source
+    probe = (tmp_path / "pair_probe.ctl").read_text()
+    assert f"let pair_1 = -@{PAIRS[1]}[vds] - @{PAIRS[1]}[vdsat]" in probe
+    assert f"let pair_0 = @{PAIRS[0]}[vds] - @{PAIRS[0]}[vdsat]" in probe
+
+
+def pair_names(tmp_path):
+    lines = (tmp_path / "pair_save.ctl").read_text().splitlines()
+    assert lines[0] == "*ng_script"
+    words = next(line for line in lines if line.startswith("set pair_vectors = (")).split()[4:-1]
+    assert words[1::2] == [word.replace("[vds]", "[vdsat]") for word in words[0::2]]
+    return [word[1:-len("[vds]")] for word in words[0::2]]
+
+
+def test_pair_names(tmp_path):
+    result = run_folder(tmp_path, SCHEMATIC)
+    assert result.returncode == 0, result.stderr
+
+    # Both buffers' pairs, and no device below a cascode
+    assert pair_names(tmp_path) == PAIRS
+    probe = (tmp_path / "pair_probe.ctl").read_text()
+    assert "xq1" not in probe and "xmc" not in probe
+
+    # Every measure is preset and checked, so a missing record cannot print 0
+    for index in range(4):
+        assert f"let pair_margin_{index} = 1e3" in probe
+        assert f"length(pair_{index}) gt 1 & pair_margin_{index} lt 1e3 & pair_triode_{index} ge 0" in probe
+    assert probe.index("quit 1") < probe.index('echo "pair_margin_mv = $&pair_margin_mv"')
+    assert 'echo "pair_triode_pct = $&pair_triode_pct"' in probe
+
+
+def test_pair_names_of_project(tmp_path):
+    """The project's own top level and cell netlists give exactly the four pair devices."""
+    netlists = os.path.join(ROOT, "build", "netlists")
+    assert os.path.isdir(netlists), "run make netlists first"
+
+    # Assemble the run folder as signoff does, with the schematic dividers
+    def read(*parts):
+        with open(os.path.join(*parts), encoding="ascii") as handle:
+            return handle.read()
+    deck = "".join(read(ROOT, folder, name) for folder, name in
+                   (("spice", "coil.spice"), ("spice", "ditphase.spice"), ("benches", "fixture.spice")))
+    cells = "".join(read(netlists, f"{name}.spice") for name in ("dividers", "bias", "cml_buffer"))
+    result = run_folder(tmp_path, cells, deck)
+    assert result.returncode == 0, result.stderr
+    assert "4 pair devices" in result.stderr
+    assert sorted(pair_names(tmp_path)) == PAIRS
+
 
 @pytest.mark.parametrize("cells, message", [
     (None, "cannot read"),
@@ -131,13 +185,16 @@ def test_extracted_names(tmp_path):
      "nets for the"),
     (SCHEMATIC.replace(".subckt cml_buffer", ".subckt other_buffer"), "which no netlist defines"),
     (SCHEMATIC.replace("XQ3 sd inj_n", "XQ3 vdd inj_n"), "has no nodes s and sd"),
+    (SCHEMATIC.replace("dn in_p src", "dn in_p vss").replace("dp in_n src", "dp in_n vss"), "no device sits on a tail"),
 ])
 def test_bad_netlist(tmp_path, cells, message):
-    (tmp_path / "tail_probe.ctl").write_text("left by an earlier run\n")
+    for name in ("tail_probe.ctl", "pair_save.ctl", "pair_probe.ctl"):
+        (tmp_path / name).write_text("left by an earlier run\n")
     result = run_folder(tmp_path, cells)
     assert result.returncode == 1
     assert message in result.stderr
-    assert not (tmp_path / "tail_probe.ctl").exists()
+    for name in ("tail_probe.ctl", "pair_save.ctl", "pair_probe.ctl"):
+        assert not (tmp_path / name).exists()
 
 
 def test_deck_without_dut(tmp_path):

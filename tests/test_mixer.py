@@ -185,3 +185,69 @@ def test_flat_record():
 def test_truncated_record():
     with pytest.raises(measure.MeasureError, match="truncated"):
         load("mixer_cut")
+
+
+# Ripple sidebands
+
+SIDEBAND_COLUMNS = ("if_i", "if_q", "ref_i", "ref_q")
+
+# Known sidebands of the generated records in dBc: upper and lower of the real pair, then of the twin
+SIDEBANDS = {
+    "sideband_upper": (-52.0, -61.0, -95.0, -88.0),
+    "sideband_lower": (-66.0, -47.5, -84.0, -101.0),
+}
+
+
+@pytest.mark.parametrize("name", list(SIDEBANDS))
+def test_sidebands_of_known_records(name):
+    upper, lower, floor_upper, floor_lower = SIDEBANDS[name]
+    result = dict(mixer.sideband_figures(load(name, SIDEBAND_COLUMNS), IF_HZ, 50e-9))
+    print(name, {key: round(value, 2) for key, value in result.items()}, flush=True)
+    assert result["sideband_upper_dbc"] == pytest.approx(upper, abs=0.1)
+    assert result["sideband_lower_dbc"] == pytest.approx(lower, abs=0.1)
+    assert result["sideband_dbc"] == pytest.approx(max(upper, lower), abs=0.1)
+    assert result["sideband_floor_dbc"] == pytest.approx(max(floor_upper, floor_lower), abs=0.3)
+
+
+def test_sidebands_follow_the_wanted_side():
+    # The wanted tone sits at +IF in one record and at -IF in the other, so a fit that
+    # always took +IF would read the image there, 38 dB down
+    upper = dict(mixer.sideband_figures(load("sideband_upper", SIDEBAND_COLUMNS), IF_HZ, 50e-9))
+    lower = dict(mixer.sideband_figures(load("sideband_lower", SIDEBAND_COLUMNS), IF_HZ, 50e-9))
+    assert upper["sideband_upper_dbc"] > upper["sideband_lower_dbc"] + 6
+    assert lower["sideband_lower_dbc"] > lower["sideband_upper_dbc"] + 6
+
+
+def test_sidebands_on_a_pure_modulation():
+    # 1% amplitude modulation at the ripple frequency gives -46.02 dBc on either side
+    time = jittered(60e-9)
+    envelope = 1 + 0.01 * np.cos(2 * np.pi * mixer.RIPPLE_HZ * time)
+    i = 0.004 * envelope * np.cos(2 * np.pi * IF_HZ * time)
+    q = 0.004 * envelope * np.sin(2 * np.pi * IF_HZ * time)
+    upper, lower = mixer.ripple_sidebands(time, i, q, IF_HZ, mixer.RIPPLE_HZ, 9e-9, 59e-9)
+    assert upper == pytest.approx(20 * math.log10(0.005), abs=0.01)
+    assert lower == pytest.approx(20 * math.log10(0.005), abs=0.01)
+
+
+def test_sideband_window_too_short():
+    columns = load("sideband_upper", SIDEBAND_COLUMNS)
+    with pytest.raises(measure.MeasureError, match="cannot part tones"):
+        mixer.sideband_figures(columns, IF_HZ, 25e-9)
+    with pytest.raises(measure.MeasureError, match="not a whole number"):
+        mixer.sideband_figures(columns, IF_HZ, 40e-9)
+    with pytest.raises(measure.MeasureError, match="record covers"):
+        mixer.sideband_figures(columns, IF_HZ, 75e-9)
+
+
+def test_sidebands_of_a_flat_record():
+    columns = load("sideband_upper", SIDEBAND_COLUMNS)
+    flat = np.full_like(columns["time"], 0.5)
+    with pytest.raises(measure.MeasureError, match="is flat"):
+        mixer.sideband_figures(dict(columns, if_i=flat, if_q=flat), IF_HZ, 50e-9)
+    with pytest.raises(measure.MeasureError, match="no column"):
+        mixer.sideband_figures({key: value for key, value in columns.items() if key != "ref_q"}, IF_HZ, 50e-9)
+
+
+def test_truncated_sideband_record():
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        load("sideband_cut", SIDEBAND_COLUMNS)

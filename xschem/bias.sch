@@ -287,27 +287,26 @@ the switch replica} 260 740 0 0 0.2 0.2 {}
 T {one finger of a mixer switch,
 source on the mixer common
 mode: vgate follows its Vgs} 600 740 0 0 0.2 0.2 {}
-T {L 40 um with 1.9 pF: a
-quiet DC level, the gates'
-own 5 kohm set the settling} 920 740 0 0 0.2 0.2 {}
-T {30x30 um, about 1.9 pF} 1260 740 0 0 0.2 0.2 {}
+T {11 x 30x30 um, about 21 pF,
+straight on the replica: holds
+vgate within about 150 ohm at
+40 MHz against the gates' ripple,
+and settles in about 14 ns} 1260 740 0 0 0.2 0.2 {}
 T {5/4 of Mpd: 125 uA} 1620 740 0 0 0.2 0.2 {}
 T {W 4 um: the buffer pair's
 current density at 1.25 mA} 1960 740 0 0 0.2 0.2 {}
-T {L 2 um, about 2.9 kohm:
-puts the buffer tail
-near 0.35 V} 240 1040 0 0 0.2 0.2 {}
-N 220 730 220 750 {lab=gref}
+T {L 1.2 um, about 2.2 kohm:
+puts the buffer tail near
+0.27 V, so the pair stays
+out of triode at ss} 240 1040 0 0 0.2 0.2 {}
+N 220 730 220 750 {lab=vgate}
 N 180 700 160 700 {lab=pgate}
 N 220 670 220 650 {lab=vdd}
 N 220 700 250 700 {lab=vdd}
-N 560 670 560 650 {lab=gref}
-N 520 700 500 700 {lab=gref}
+N 560 670 560 650 {lab=vgate}
+N 520 700 500 700 {lab=vgate}
 N 560 730 560 750 {lab=vmix}
 N 560 700 590 700 {lab=vss}
-N 880 670 880 650 {lab=gref}
-N 880 730 880 750 {lab=vgate}
-N 860 700 840 700 {lab=vss}
 N 1220 670 1220 650 {lab=vgate}
 N 1220 730 1220 750 {lab=vss}
 N 1580 730 1580 750 {lab=bref}
@@ -335,7 +334,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 750 0 0 {name=l100 sig_type=std_logic lab=gref}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l100 sig_type=std_logic lab=vgate}
 C {devices/lab_pin.sym} 160 700 0 0 {name=l101 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 650 0 0 {name=l102 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 250 700 0 1 {name=l103 sig_type=std_logic lab=vdd}
@@ -353,18 +352,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 650 0 0 {name=l104 sig_type=std_logic lab=gref}
-C {devices/lab_pin.sym} 500 700 0 0 {name=l105 sig_type=std_logic lab=gref}
+C {devices/lab_pin.sym} 560 650 0 0 {name=l104 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 500 700 0 0 {name=l105 sig_type=std_logic lab=vgate}
 C {devices/lab_pin.sym} 560 750 0 0 {name=l106 sig_type=std_logic lab=vmix}
 C {devices/lab_pin.sym} 590 700 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 700 0 0 {name=F5
-L=40
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 880 650 0 0 {name=l108 sig_type=std_logic lab=gref}
-C {devices/lab_pin.sym} 880 750 0 0 {name=l109 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 840 700 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 700 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 650 0 0 {name=l111 sig_type=std_logic lab=vgate}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l112 sig_type=std_logic lab=vss}
@@ -405,7 +396,7 @@ C {devices/lab_pin.sym} 1860 700 0 0 {name=l118 sig_type=std_logic lab=bref}
 C {devices/lab_pin.sym} 1920 750 0 0 {name=l119 sig_type=std_logic lab=bsrc}
 C {devices/lab_pin.sym} 1950 700 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=Rbs
-L=2
+L=1.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -421,3 +412,54 @@ C {devices/opin.sym} 120 -290 0 0 {name=p6 lab=vbuf}
 C {devices/opin.sym} 120 -260 0 0 {name=p7 lab=vgate}
 C {devices/iopin.sym} 120 -230 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 120 -200 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=C5_1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 200 1270 200 1250 {lab=vgate}
+N 200 1330 200 1350 {lab=vss}
+C {devices/lab_pin.sym} 200 1250 0 0 {name=lg1 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 200 1350 0 0 {name=ls1 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=C5_2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 400 1270 400 1250 {lab=vgate}
+N 400 1330 400 1350 {lab=vss}
+C {devices/lab_pin.sym} 400 1250 0 0 {name=lg2 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 400 1350 0 0 {name=ls2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=C5_3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 600 1270 600 1250 {lab=vgate}
+N 600 1330 600 1350 {lab=vss}
+C {devices/lab_pin.sym} 600 1250 0 0 {name=lg3 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 600 1350 0 0 {name=ls3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1300 0 0 {name=C5_4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 800 1270 800 1250 {lab=vgate}
+N 800 1330 800 1350 {lab=vss}
+C {devices/lab_pin.sym} 800 1250 0 0 {name=lg4 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 800 1350 0 0 {name=ls4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1300 0 0 {name=C5_5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1000 1270 1000 1250 {lab=vgate}
+N 1000 1330 1000 1350 {lab=vss}
+C {devices/lab_pin.sym} 1000 1250 0 0 {name=lg5 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1000 1350 0 0 {name=ls5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=C5_6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 200 1470 200 1450 {lab=vgate}
+N 200 1530 200 1550 {lab=vss}
+C {devices/lab_pin.sym} 200 1450 0 0 {name=lg6 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 200 1550 0 0 {name=ls6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=C5_7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 400 1470 400 1450 {lab=vgate}
+N 400 1530 400 1550 {lab=vss}
+C {devices/lab_pin.sym} 400 1450 0 0 {name=lg7 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 400 1550 0 0 {name=ls7 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=C5_8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 600 1470 600 1450 {lab=vgate}
+N 600 1530 600 1550 {lab=vss}
+C {devices/lab_pin.sym} 600 1450 0 0 {name=lg8 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 600 1550 0 0 {name=ls8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=C5_9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 800 1470 800 1450 {lab=vgate}
+N 800 1530 800 1550 {lab=vss}
+C {devices/lab_pin.sym} 800 1450 0 0 {name=lg9 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 800 1550 0 0 {name=ls9 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=C5_10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1000 1470 1000 1450 {lab=vgate}
+N 1000 1530 1000 1550 {lab=vss}
+C {devices/lab_pin.sym} 1000 1450 0 0 {name=lg10 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1000 1550 0 0 {name=ls10 sig_type=std_logic lab=vss}
+T {C5_1 to C5_10: ten more of C5 on vgate} 200 1180 0 0 0.2 0.2 {}

@@ -15,9 +15,11 @@ T {W 40 um: switches the whole
 tail at 0.45 V of tank swing,
 with half the tank load of W 80} 1620 -160 0 0 0.2 0.2 {}
 T {same as M1} 1960 -160 0 0 0.2 0.2 {}
-T {L 5.8 um, about 400 ohm:
-1 V of swing per side
-from the 2.5 mA tail} 240 140 0 0 0.2 0.2 {}
+T {L 5.3 um, about 370 ohm:
+0.93 V of swing per side
+from the 2.5 mA tail, low
+enough that the pair stays
+out of triode at ss} 240 140 0 0 0.2 0.2 {}
 T {same as RL1} 580 140 0 0 0.2 0.2 {}
 T {2 x W 100 + W 50, L 0.5:
 25 tail fingers, 2.5 mA.
@@ -29,9 +31,10 @@ T {16x16 um (about 0.5 pF):
 0.87 of the swing reaches
 the mixer gates} 240 440 0 0 0.2 0.2 {}
 T {same as CO1} 580 440 0 0 0.2 0.2 {}
-T {L 4.4 um, about 5 kohm:
-gate bias settles in 3 ns,
-LO loss about 2%} 920 440 0 0 0.2 0.2 {}
+T {L 1.5 um, about 0.67 kohm:
+puts the gates' high-pass
+near 400 MHz, so the drains'
+supply ripple stays off them} 920 440 0 0 0.2 0.2 {}
 T {same as RG1} 1260 440 0 0 0.2 0.2 {}
 N 200 -230 200 -250 {lab=in_p}
 N 200 -170 200 -150 {lab=gp}
@@ -138,7 +141,7 @@ C {devices/lab_pin.sym} 1860 -200 0 0 {name=l16 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1920 -150 0 0 {name=l17 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 1950 -200 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 200 100 0 0 {name=RL1
-L=5.8
+L=5.3
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -146,7 +149,7 @@ C {devices/lab_pin.sym} 200 50 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 150 0 0 {name=l20 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 160 100 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 540 100 0 0 {name=RL2
-L=5.8
+L=5.3
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -213,17 +216,17 @@ C {devices/lab_pin.sym} 200 450 0 0 {name=l38 sig_type=std_logic lab=dn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 400 0 0 {name=CO2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l39 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l40 sig_type=std_logic lab=dp}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 400 0 0 {name=RG1
-L=4.4
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 880 400 0 0 {name=RG1
+L=1.5
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 880 350 0 0 {name=l41 sig_type=std_logic lab=vgate}
 C {devices/lab_pin.sym} 880 450 0 0 {name=l42 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 840 400 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1220 400 0 0 {name=RG2
-L=4.4
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 400 0 0 {name=RG2
+L=1.5
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1220 350 0 0 {name=l44 sig_type=std_logic lab=vgate}

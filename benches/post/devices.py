@@ -142,6 +142,28 @@ def quad_nodes(devices):
     return nodes
 
 
+def pair_devices(devices, tail):
+    """Buffer input pair devices, those that a tail mirror drains into with no cascode between.
+
+    Each comes with the sign that turns its vds into drain above source, taking
+    the terminal on the tail node as the source whichever way a netlist names it.
+    """
+    nodes = {normal(net) for name, drain, gate, source, bulk in tail if normal(gate) == "xdut_vtail"
+             for net in (drain, source) if normal(net) != normal(bulk)}
+    pairs = []
+    for device in devices:
+        name, drain, _, source, _ = device
+        if device in tail:
+            continue
+        if normal(source) in nodes:
+            pairs.append((name, 1))
+        elif normal(drain) in nodes:
+            pairs.append((name, -1))
+    if not pairs:
+        raise NetlistError("no device sits on a tail mirror without a cascode")
+    return pairs
+
+
 def write_script(folder, tail, mirrors):
     """Control script that prints the least tail margin and keeps each core's tail current.
 
@@ -182,11 +204,60 @@ def write_quad_script(folder, nodes):
         handle.write("\n".join(lines) + "\n")
 
 
+def write_pair_scripts(folder, pairs):
+    """Control scripts that name the pair devices' vds and vdsat for a save ahead of the transient,
+    and print their least saturation margin and its share of the window in triode after it.
+
+    A save made inside a sourced script is lost, so the first script only sets
+    the variable pair_vectors, which the deck saves itself.
+    """
+    vectors = " ".join(f"@{name}[vds] @{name}[vdsat]" for name, _ in pairs)
+    saves = ["*ng_script", ".control", f"set pair_vectors = ( {vectors} )", ".endc"]
+
+    # Preset every measure, and check the record's length too, because an unsaved
+    # device parameter reads as one value of the last time point and its measures then give 0.
+    # The device's vds is taken inside its diffusion resistance, so it reads up to about
+    # 20 mV below v(drain) - v(source) at full current, and it is the vds that vdsat belongs to.
+    lines = ["*ng_script", ".control"]
+    for index, (name, sign) in enumerate(pairs):
+        lines += [f"let pair_margin_{index} = 1e3",
+                  f"let pair_triode_{index} = -1",
+                  f"let pair_{index} = {'' if sign > 0 else '-'}@{name}[vds] - @{name}[vdsat]",
+                  f"let below_{index} = pair_{index} lt 0",
+                  f"meas tran pair_margin_{index} min pair_{index} from=30n to=50n",
+                  f"meas tran pair_triode_{index} avg below_{index} from=30n to=50n"]
+    checks = " & ".join(f"length(pair_{index}) gt 1 & pair_margin_{index} lt 1e3 & pair_triode_{index} ge 0"
+                        for index in range(len(pairs)))
+    lines += [f"let pair_ok = {checks}",
+              "if pair_ok = 0",
+              '  echo "pair probe failed: a pair device has no transient record"',
+              "  quit 1",
+              "end"]
+
+    # Keep the device with the least margin
+    lines += ["let pair_margin_mv = 1000*pair_margin_0",
+              "let pair_triode_pct = 100*pair_triode_0",
+              f"set pair_device = {pairs[0][0]}"]
+    for index, (name, _) in enumerate(pairs[1:], 1):
+        lines += [f"if 1000*pair_margin_{index} lt pair_margin_mv",
+                  f"  let pair_margin_mv = 1000*pair_margin_{index}",
+                  f"  let pair_triode_pct = 100*pair_triode_{index}",
+                  f"  set pair_device = {name}",
+                  "end"]
+    lines += ['echo "pair_margin_mv = $&pair_margin_mv"',
+              'echo "pair_triode_pct = $&pair_triode_pct"',
+              'echo "pair least margin in $pair_device"', ".endc"]
+
+    for name, script in (("pair_save.ctl", saves), ("pair_probe.ctl", lines)):
+        with open(os.path.join(folder, name), "w", encoding="ascii") as handle:
+            handle.write("\n".join(script) + "\n")
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "."
 
     # Drop the probes of an earlier run, so that a failure here cannot pass with stale ones
-    for name in ("tail_probe.ctl", "quad_probe.ctl"):
+    for name in ("tail_probe.ctl", "quad_probe.ctl", "pair_save.ctl", "pair_probe.ctl"):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
 
@@ -194,13 +265,16 @@ def main(argv):
         devices = read_devices(folder)
         tail, mirrors = roles(devices)
         nodes = quad_nodes(devices)
+        pairs = pair_devices(devices, tail)
         write_script(folder, tail, mirrors)
         write_quad_script(folder, nodes)
+        write_pair_scripts(folder, pairs)
     except NetlistError as error:
         print(f"devices: {error}", file=sys.stderr)
         return 1
     print(f"devices: {len(devices)} MOS, {len(tail)} tail devices, "
-          + ", ".join(f"{core} mirror {len(names)}" for core, names in mirrors.items()), file=sys.stderr)
+          + ", ".join(f"{core} mirror {len(names)}" for core, names in mirrors.items())
+          + f", {len(pairs)} pair devices", file=sys.stderr)
     return 0
 
 

@@ -115,3 +115,93 @@ def record_figures(record):
     intermediate = record_if_hz(record)
     return mixer_figures({"time": record.time, **record.columns}, intermediate, record.fin / 2 + intermediate,
                          IF_PERIODS)
+
+
+# Supply ripple on vdd, and the offsets from the wanted IF at which its sidebands sit
+RIPPLE_HZ = 40e6
+SIDEBAND_ORDERS = (1,)
+FIT_STEP_S = 2.5e-12
+
+
+def hann_fit(time, values, frequencies, start, end, ramps=()):
+    """Complex amplitudes of the given tones in values over [start, end), fitted together.
+
+    Every tone that the record holds near the wanted one is fitted at once, so none leaks into another,
+    and the Hann weight pushes the far ones (carrier, LO and RF feedthrough) below -120 dBc. Each
+    frequency in ramps also gets an amplitude that grows linearly over the window, for the slow drift of
+    a settling gate level.
+    """
+    if not end > start:
+        raise measure.MeasureError(f"window from {start * 1e9:.4f} to {end * 1e9:.4f} ns is empty")
+    if start < time[0] or end > time[-1]:
+        raise measure.MeasureError(f"record covers {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns, the window "
+                                   f"needs {start * 1e9:.4f} to {end * 1e9:.4f} ns")
+    length = end - start
+    spacing = min(abs(a - b) for index, a in enumerate(frequencies) for b in frequencies[index + 1:])
+    if spacing * length < 1.5:
+        raise measure.MeasureError(f"window of {length * 1e9:.2f} ns cannot part tones {spacing / 1e6:.2f} MHz "
+                                   "apart: it needs at least 1.5 periods of their spacing")
+
+    # Resample on a uniform grid, since the simulator's time step is not
+    count = int(round(length / FIT_STEP_S))
+    grid = start + (np.arange(count) + 0.5) * length / count
+    samples = np.interp(grid, time, values.real) + 1j * np.interp(grid, time, np.imag(values))
+    fraction = (grid - start) / length
+    weight = np.sin(np.pi * fraction)
+
+    # Solve the weighted least squares for every tone together
+    columns = [np.exp(2j * np.pi * frequency * (grid - start)) for frequency in frequencies]
+    columns += [(fraction - 0.5) * np.exp(2j * np.pi * frequency * (grid - start)) for frequency in ramps]
+    matrix = np.array(columns).T * weight[:, None]
+    solution, *_ = np.linalg.lstsq(matrix, samples * weight, rcond=None)
+    return solution[:len(frequencies)]
+
+
+def ripple_sidebands(time, i, q, if_hz, ripple_hz, start, end, name="I + jQ"):
+    """Sidebands of I + jQ at the wanted IF plus and minus the ripple, in dBc, upper then lower.
+
+    The window must hold whole ripple periods, because the second-order products at the IF plus and
+    minus twice the ripple are not fitted and leak into the first order on any other length.
+    """
+    periods = ripple_hz * (end - start)
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise measure.MeasureError(f"window of {(end - start) * 1e9:.4f} ns holds {periods:.6f} periods of the "
+                                   f"{ripple_hz / 1e6:.1f} MHz ripple, not a whole number")
+    baseband = i + 1j * q
+    tones = []
+    for side in (1, -1):
+        tones += [side * if_hz + order * ripple_hz for order in (0, *SIDEBAND_ORDERS, *(-o for o in SIDEBAND_ORDERS))]
+    tones += [order * ripple_hz for order in (0, *SIDEBAND_ORDERS, *(-o for o in SIDEBAND_ORDERS))]
+    tones += [3 * if_hz, -3 * if_hz]
+    amplitude = dict(zip(tones, np.abs(hann_fit(time, baseband, tones, start, end, ramps=(if_hz, -if_hz, 0.0)))))
+
+    # The wanted tone is the larger of the two at the IF
+    wanted_hz = if_hz if amplitude[if_hz] >= amplitude[-if_hz] else -if_hz
+    wanted = amplitude[wanted_hz]
+    if wanted < MIN_IF_V:
+        raise measure.MeasureError(f"{name} is flat ({wanted * 1e3:.4f} mV at the IF)")
+    upper = amplitude[wanted_hz + ripple_hz]
+    lower = amplitude[wanted_hz - ripple_hz]
+    if min(upper, lower) == 0:
+        raise measure.MeasureError(f"{name} has no sideband at all, so its level is not finite")
+    return 20 * math.log10(upper / wanted), 20 * math.log10(lower / wanted)
+
+
+def sideband_figures(columns, if_hz, length):
+    """Ripple sidebands of the real pair and of the ideal-LO twin over the last length seconds."""
+    missing = [name for name in ("time", "if_i", "if_q", "ref_i", "ref_q") if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"table has no column {', '.join(missing)}")
+    time = columns["time"]
+    end = time[-1]
+    start = end - length
+    upper, lower = ripple_sidebands(time, columns["if_i"], columns["if_q"], if_hz, RIPPLE_HZ, start, end,
+                                    "if_i + j if_q")
+    floor_upper, floor_lower = ripple_sidebands(time, columns["ref_i"], columns["ref_q"], if_hz, RIPPLE_HZ,
+                                                start, end, "ref_i + j ref_q")
+    return [
+        ("sideband_dbc", max(upper, lower)),
+        ("sideband_upper_dbc", upper),
+        ("sideband_lower_dbc", lower),
+        ("sideband_floor_dbc", max(floor_upper, floor_lower)),
+    ]
