@@ -265,7 +265,7 @@ The other choices give, with 450 um leads:
 Across and then up into the bottom flat needs leads of at least 459 um, and
 gives +0.149%, -0.089% and +0.080% with 460 um. Crossing the ends of one coil
 alone gives the least coupling, but it raises that coil's closed-circuit
-inductance by 1.5% against the other's, because the lead then couples to its
+inductance by 1.5% against the other's, because its lead then couples to its
 coil in the other sense, and the two tanks would no longer match. With both
 coils crossed, the two circuits stay mirror images. The crossing lengthens
 the lines to 450 and 475 um (0.67 ohm and 94 fF each on average), and each

@@ -313,7 +313,7 @@ extracted dividers, unless it says otherwise.
      - Own rows ``coupled_quadrature``, ``coupled_tuning_low``,
        ``coupled_tuning_high`` and ``image_rejection`` at -0.1% and +0.1%, and
        the record of ``make coupling`` in the README.
-     - met at every corner at -0.1% and +0.1%: error at most 0.53 deg, tuning pairs 68.5 and 111.5 deg at worst (ff), image rejection at least 45.8 dB; the error against coupling is recorded in the README
+     - met at every corner at -0.097% and +0.097%, the closed circuits' coupling since H3: error at most 0.485 deg, tuning pairs 68.7 and 111.3 deg at worst (ff), image rejection at least 46.0 dB; the error against coupling is recorded in the README
    * - E4
      - tt, 4.88 GHz, codes (0, 31): a carrier dropout of 1 to 26 ns makes one
        divider relock in its other state and inverts the quadrature sign,
@@ -447,7 +447,7 @@ the corners and crossings (G1 to G8).
        angles shows the same mismatch.
      - Own row ``tuning_gain_match``; the reference pair at the extreme
        angles (``ref_angle_deg``); ``doc/failures.rst``.
-     - open, out of reach: 0.339 dB at ss against 0.309 dB for the reference at the same angles; three attempts in doc/attempts
+     - open, out of reach: 0.162 dB at ss with the LO of the LO-path change (0.339 dB before, 0.309 dB for the reference at the old angles); the row conflicts with mixer_gain (H7); four attempts in doc/attempts
    * - G2
      - ff, gate bias 0.1 V low: the quad gains 1.19 dB over its twin, past a
        two-sided 1 dB row, because a softer LO overlaps less than the
@@ -458,7 +458,7 @@ the corners and crossings (G1 to G8).
        the common-mode range is run at both ends.
      - Own rows ``mixer_gain``, ``mixer_gain_common_mode`` and
        ``tuning_mixer_gain``.
-     - met: +0.16 to +0.45 dB at the corners, at most +0.51 dB at vmix 0.4 and 0.6 V, at most +0.67 dB at the tuning pairs
+     - met: -0.23 to +0.01 dB at the corners, -0.28 to +0.08 dB at vmix 0.4 and 0.6 V, -0.33 to +0.25 dB at the tuning pairs and channels (LO-path change)
    * - G3
      - vgate - vmix is 0.828 V at tt, 0.906 V at ss and 0.760 V at ff, so
        the overdrive at the LO crossing differs by 0.14 V over corners.
@@ -475,7 +475,7 @@ the corners and crossings (G1 to G8).
      - The datasheet gives vmix a range of 0.4 to 0.6 V, and the gain row
        runs at both ends at every corner.
      - Own row ``mixer_gain_common_mode``.
-     - met at both ends of 0.4 to 0.6 V at every corner (+0.51 dB at worst, ff, 0.4 V); not run outside that range
+     - met at both ends of 0.4 to 0.6 V at every corner (-0.28 dB at worst, ss, 0.6 V); not run outside that range
    * - G5
      - 40 dB of image rejection needs eps² + phi² at most 0.02², so a 0.15%
        coupling (0.9 degrees) beside 0.1 dB of gain error leaves no room.
@@ -485,7 +485,7 @@ the corners and crossings (G1 to G8).
      - Own rows ``image_rejection``, ``coupled_quadrature``,
        ``coupled_tuning_low`` and ``coupled_tuning_high``, and ``make
        coupling``.
-     - met: at least 45.8 dB (tt, +0.1%), error within 0.53 deg at both signs
+     - met: at least 46.0 dB (tt, -0.097%, the closed circuits' coupling since H3), error within 0.485 deg at both signs
    * - G6
      - The 20 kohm gate resistors and 0.58 pF give 11.6 ns, so an abrupt LO
        start leaves a residue (0.17 dB, 39.9 dB) in a 13 ns window.
@@ -494,7 +494,7 @@ the corners and crossings (G1 to G8).
        mean level.
      - Own row ``gate_settled`` (mean gate level over the last IF period
        against the one before, within 5 mV).
-     - met: at most 0.38 mV
+     - met: at most 0.09 mV, since the LO-path change with vgate driven straight from its replica (gate level against its settled value is H5's, later work)
    * - G7
      - The change's figures were off: vbuf is 1.21 to 1.30 V, not 1.0 V, the
        gate swing 0.93 to 0.96 V peak differential, and the buffer's Miller
@@ -503,7 +503,7 @@ the corners and crossings (G1 to G8).
      - The datasheet gives the simulated levels, and the bands were centred
        again with the new buffer.
      - Every row, on the extracted dividers; the band table in the README.
-     - vbuf 1.16 to 1.33 V; bands within 0.02% of the signed-off ones at tt; every row but G1's met
+     - vbuf about 90 mV lower since the LO-path change (1.16 V at tt); bands within 0.1% of the signed-off ones; every row but G1's and the ripple sidebands met
    * - G8
      - The coil model left out the leads' loss (about 1 ohm a line, Q from
        8 to 6.8) and took 40 fF of self capacitance against 40 to 65 fF

@@ -248,7 +248,7 @@ def offset_line(points, distance):
 
 
 def lead_route(route, ports_centre, coil_x, pair):
-    """Centre line of the lead pair from the ports' midpoint to the coil's ends, for a coil left of the ports.
+    """Centre line of a lead pair from the ports' midpoint to the coil's ends, for a coil left of the ports.
 
     Returns the centre line, the coil's centre and the outward normal of the flat that takes the ends.
     The last pitch of every route runs square into that flat, so crossed ends form a right-angled X.
@@ -343,7 +343,7 @@ def coil_circuit(side, route, crossed, pair):
     p_line = offset_line(centre, pair.pitch / 2 if p_left else -pair.pitch / 2)
     n_line = offset_line(centre, -pair.pitch / 2 if p_left else pair.pitch / 2)
 
-    # Turn the spiral so its ends face the lead
+    # Turn the spiral so its ends face their lead
     angle = math.atan2(normal[1], normal[0]) + math.pi / 2
     rotation = np.array([[math.cos(angle), -math.sin(angle)], [math.sin(angle), math.cos(angle)]])
     coil = spiral_path(pair.turns, pair.d_out, pair.width, pair.spacing, pair.pitch) @ rotation.T + coil_centre
@@ -493,7 +493,7 @@ def report(args):
           f" {SHEET_RESISTANCE * lines.mean() / lead_width:.3f} ohm and"
           f" {line_capacitance(lines.mean(), lead_width) * 1e15:.1f} fF each")
     print(f"L of each circuit       {inductances[0] * 1e9:.4f} and {inductances[1] * 1e9:.4f} nH, of which the"
-          f" winding {windings[0] * 1e9:.4f} nH and the lead with its coupling to it"
+          f" winding {windings[0] * 1e9:.4f} nH and its lead with its coupling to it"
           f" {(inductances[0] - windings[0]) * 1e12:.0f} and {(inductances[1] - windings[1]) * 1e12:.0f} pH")
     print(f"M by part               coil-coil {terms['coil', 'coil'] * 1e12:+.3f}, lead I-coil Q"
           f" {terms['lead', 'coil'] * 1e12:+.3f}, coil I-lead Q {terms['coil', 'lead'] * 1e12:+.3f},"

@@ -196,7 +196,7 @@ def test_crossing_one_coil_flips_the_coil_term(pair):
     assert [coils.winding_sense(circuit) for circuit in plain["circuits"]] == ["cw", "ccw"]
     assert [coils.winding_sense(circuit) for circuit in crossed["circuits"]] == ["cw", "cw"]
 
-    # Flip the coil terms of Q and keep the lead-to-lead term
+    # Flip the coil terms of Q and keep the term between the leads
     assert plain["terms"]["coil", "coil"] > 0
     assert crossed["terms"]["coil", "coil"] == pytest.approx(-plain["terms"]["coil", "coil"], rel=1e-9)
     assert crossed["terms"]["lead", "coil"] == pytest.approx(-plain["terms"]["lead", "coil"], rel=1e-9)

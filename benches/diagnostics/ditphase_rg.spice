@@ -7,28 +7,28 @@
 
 * buffer with the gate resistor (res_high_po_1p41) and the third tail finger as parameters
 .subckt cml_buffer_rg in_p in_n out_p out_n vbuf vtail vgate vdd vss
-XCP in_p gp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-XCN in_n gn sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-XRP gp vbuf vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
-XRN gn vbuf vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+XCP in_p gp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCN in_n gn sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XRP gp vbuf vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1
+XRN gn vbuf vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1
 XM1 dn gp src vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XM2 dp gn src vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRL1 dn vdd vss sky130_fd_pr__res_high_po_5p73 L=5.3 mult=1 m=1
-XRL2 dp vdd vss sky130_fd_pr__res_high_po_5p73 L=5.3 mult=1 m=1
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+XRL1 dn vdd vss sky130_fd_pr__res_high_po_5p73 L=5.3 mult=1
+XRL2 dp vdd vss sky130_fd_pr__res_high_po_5p73 L=5.3 mult=1
 XMT1 src vtail vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XMT2 src vtail vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XMT3 src vtail vss vss sky130_fd_pr__nfet_01v8 L=0.5 W={wt3} nf={wt3/10} ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCO1 out_n dn sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-XCO2 out_p dp sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-XRG1 out_n vgate vss sky130_fd_pr__res_high_po_1p41 L={lrg} mult=1 m=1
-XRG2 out_p vgate vss sky130_fd_pr__res_high_po_1p41 L={lrg} mult=1 m=1
-XCX1 gp dp sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1 m=1
-XCX2 gn dn sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1 m=1
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+XCO1 out_n dn sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
+XCO2 out_p dp sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
+XRG1 out_n vgate vss sky130_fd_pr__res_high_po_1p41 L={lrg} mult=1
+XRG2 out_p vgate vss sky130_fd_pr__res_high_po_1p41 L={lrg} mult=1
+XCX1 gp dp sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1
+XCX2 gn dn sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1
 .ends cml_buffer_rg
 
 .subckt ditphase vdd vss carrier_p carrier_n ibias vmix band0 band1

@@ -174,7 +174,7 @@ Other records, each from the run named:
 | where the mismatch error comes from, 30 samples at tt | The LO error is -0.51 deg on average (the coils' +0.097% coupling) and 0.80 deg at 3 sigma. The buffers add 0.77 deg at 3 sigma (LO error less tank error). At the tanks the error is 0.62 deg at 3 sigma and follows the free-running mismatch of the dividers (3 sigma 0.057% of f0) at -10.8 deg per % with a correlation of -0.99. | `tank_error_deg`, `error_deg` and `free_running_mismatch_pct` of the mismatch samples in the sign-off run |
 | CPU time of the sign-off run | 172 CPU minutes for both configurations, 23 min 29 s wall on 8 cores. The model bench makes 20 runs of 80 ns, four at a time. The new rows `ripple_sidebands`, `ripple_sideband_floor` and `buffer_pair_margin` read the records of the supply and quadrature benches, so they add no run. | `make signoff` |
 | whole sign-off run | `ditphase`: spec 942 s and faults 419 s on 8 cores. `dividers`: DRC 6 s, LVS 2 s, extraction 2 s, core bench 42 s, fault 4 s | `make signoff` |
-| CI wall time | 23 min 41 s (167 CPU minutes), exit 0, 234 project tests passed and 1 listed miss (xfail), last sign-off lines SIGNOFF OPEN for `ditphase` (only `tuning_gain_match` open, out of reach) and SIGNOFF PASS for `dividers`; spec 918 s and faults 372 s for `ditphase` | `bash .ci/run` on a clean clone with an empty HOME |
+| CI wall time | 26 min 5 s (179 CPU minutes), exit 0, 252 project tests passed and 1 listed miss (xfail), last sign-off lines SIGNOFF OPEN for `ditphase` (only `tuning_gain_match`, out of reach, and `ripple_sidebands` open) and SIGNOFF PASS for `dividers`; spec 962 s and faults 430 s for `ditphase` | `bash .ci/run` on a clean clone with an empty HOME |
 
 Quadrature error against the coupling of the two coils' windings at tt, equal fine codes, 4.88 GHz, from one `make coupling` run on this commit (the quadrature bench through `signoff sim`, extracted dividers, band 1 in every run):
 
