@@ -29,10 +29,6 @@ source pair_probe.ctl
 
 * highest mixer gate, and its height above the mixer common mode, over the last 20 ns
 let gate_peaks = vector(4)
-let gate_peaks[0] = -1
-let gate_peaks[1] = -1
-let gate_peaks[2] = -1
-let gate_peaks[3] = -1
 let peak_ip = -1
 let peak_in = -1
 let peak_qp = -1

@@ -43,6 +43,28 @@ def table(header, entries):
     return [header] + [f"{key} = {value(entry)}" for key, entry in entries.items()] + [""]
 
 
+def load_configs():
+    """The project's limits and configuration."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    with open(CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    return limits, config
+
+
+def config_head(writer, name, limits, config, corners):
+    """Lines of a configuration with the project's kind, kit, cells and layouts, at the given corners."""
+    lines = [f"# Written by {writer} from {LIMITS.name} and {CONFIG.name}; do not edit",
+             f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", f"name = {value(name)}", ""]
+    for corner in corners:
+        lines += table("[[corner]]", corner)
+    lines += table("[library]", config["library"])
+    for cell in config.get("cell", []):
+        lines += table("[[cell]]", cell)
+    lines += table("[models]", config["models"])
+    return lines
+
+
 def rows(*sources):
     """Rows of the two benches that hold at every corner, with no sample run."""
     for source in sources:
@@ -56,20 +78,10 @@ def main():
     parser.add_argument("--out", default="build/crossings/crossings.toml")
     args = parser.parse_args()
 
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    with open(CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
+    limits, config = load_configs()
 
     # Keep the project's cells, layouts and benches
-    lines = [f"# Written by scripts/crossings.py from {LIMITS.name} and {CONFIG.name}; do not edit",
-             f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", 'name = "crossings"', ""]
-    for corner in CROSSINGS:
-        lines += table("[[corner]]", corner)
-    lines += table("[library]", config["library"])
-    for cell in config.get("cell", []):
-        lines += table("[[cell]]", cell)
-    lines += table("[models]", config["models"])
+    lines = config_head("scripts/crossings.py", "crossings", limits, config, CROSSINGS)
     for bench in config["bench"]:
         if bench["name"] in BENCHES:
             lines += table("[[bench]]", bench)

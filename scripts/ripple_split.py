@@ -5,7 +5,6 @@ import argparse
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,11 +14,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
 import mixer  # noqa: E402
-from crossings import table  # noqa: E402
+from crossings import config_head, load_configs, table  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "ditphase.limits.toml"
-CONFIG = ROOT / "signoff" / "ditphase.toml"
 OUT = ROOT / "build" / "ripple_split"
+WINDOW_S = 50e-9
 
 # Paths that the diagnostic deck can clean, one bit of its case each
 PATHS = ("buffers clean", "bias clean", "dividers clean", "vgate ideal", "vbuf ideal", "vtail ideal")
@@ -31,22 +29,9 @@ def describe(case):
     return ", ".join(names) if names else "as built"
 
 
-WINDOW_S = 50e-9
-
-
 def write_config(path):
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    with open(CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
-    lines = ["# Written by scripts/ripple_split.py; do not edit",
-             f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', 'name = "ripple_split"', ""]
-    for corner in limits["corner"]:
-        lines += table("[[corner]]", corner)
-    lines += table("[library]", config["library"])
-    for cell in config.get("cell", []):
-        lines += table("[[cell]]", cell)
-    lines += table("[models]", config["models"])
+    limits, config = load_configs()
+    lines = config_head("scripts/ripple_split.py", "ripple_split", limits, config, limits["corner"])
     lines += table("[[bench]]", {"name": "split", "deck": "benches/diagnostics/ripple_split.sp"})
     lines += table("[[bench]]", {"name": "pbuf", "deck": "benches/diagnostics/pbuf_probe.sp"})
     lines += table("[[bench]]", {"name": "rg", "deck": "benches/diagnostics/rg_probe.sp"})

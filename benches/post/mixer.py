@@ -23,17 +23,26 @@ def record_if_hz(record):
     return record.fin / 32
 
 
-def tone(time, values, frequency, start, end):
-    """Complex peak amplitude at frequency over [start, end), so a cos(wt + p) gives a exp(jp)."""
+def check_window(time, start, end):
+    """Refuse an empty window, or one that the record does not cover."""
     if not end > start:
         raise measure.MeasureError(f"window from {start * 1e9:.4f} to {end * 1e9:.4f} ns is empty")
     if start < time[0] or end > time[-1]:
         raise measure.MeasureError(f"record covers {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns, the window "
                                    f"needs {start * 1e9:.4f} to {end * 1e9:.4f} ns")
+
+
+def check_whole_periods(frequency, start, end, what):
     periods = abs(frequency) * (end - start)
     if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
         raise measure.MeasureError(f"window of {(end - start) * 1e9:.4f} ns holds {periods:.6f} periods of "
-                                   f"{abs(frequency) / 1e6:.4f} MHz, not a whole number")
+                                   f"{what}, not a whole number")
+
+
+def tone(time, values, frequency, start, end):
+    """Complex peak amplitude at frequency over [start, end), so a cos(wt + p) gives a exp(jp)."""
+    check_window(time, start, end)
+    check_whole_periods(frequency, start, end, f"{abs(frequency) / 1e6:.4f} MHz")
 
     # Close the samples inside with the window ends
     inside = (time > start) & (time < end)
@@ -117,9 +126,8 @@ def record_figures(record):
                          IF_PERIODS)
 
 
-# Supply ripple on vdd, and the offsets from the wanted IF at which its sidebands sit
+# Supply ripple on vdd
 RIPPLE_HZ = 40e6
-SIDEBAND_ORDERS = (1,)
 FIT_STEP_S = 2.5e-12
 
 
@@ -131,11 +139,7 @@ def hann_fit(time, values, frequencies, start, end, ramps=()):
     frequency in ramps also gets an amplitude that grows linearly over the window, for the slow drift of
     a settling gate level.
     """
-    if not end > start:
-        raise measure.MeasureError(f"window from {start * 1e9:.4f} to {end * 1e9:.4f} ns is empty")
-    if start < time[0] or end > time[-1]:
-        raise measure.MeasureError(f"record covers {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns, the window "
-                                   f"needs {start * 1e9:.4f} to {end * 1e9:.4f} ns")
+    check_window(time, start, end)
     length = end - start
     spacing = min(abs(a - b) for index, a in enumerate(frequencies) for b in frequencies[index + 1:])
     if spacing * length < 1.5:
@@ -163,15 +167,12 @@ def ripple_sidebands(time, i, q, if_hz, ripple_hz, start, end, name="I + jQ"):
     The window must hold whole ripple periods, because the second-order products at the IF plus and
     minus twice the ripple are not fitted and leak into the first order on any other length.
     """
-    periods = ripple_hz * (end - start)
-    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
-        raise measure.MeasureError(f"window of {(end - start) * 1e9:.4f} ns holds {periods:.6f} periods of the "
-                                   f"{ripple_hz / 1e6:.1f} MHz ripple, not a whole number")
+    check_whole_periods(ripple_hz, start, end, f"the {ripple_hz / 1e6:.1f} MHz ripple")
     baseband = i + 1j * q
-    tones = []
-    for side in (1, -1):
-        tones += [side * if_hz + order * ripple_hz for order in (0, *SIDEBAND_ORDERS, *(-o for o in SIDEBAND_ORDERS))]
-    tones += [order * ripple_hz for order in (0, *SIDEBAND_ORDERS, *(-o for o in SIDEBAND_ORDERS))]
+
+    # Fit the wanted tone, its image, DC and the ripple itself, each with its first-order sidebands,
+    # and the third IF harmonics
+    tones = [centre + offset for centre in (if_hz, -if_hz, 0.0) for offset in (0.0, ripple_hz, -ripple_hz)]
     tones += [3 * if_hz, -3 * if_hz]
     amplitude = dict(zip(tones, np.abs(hann_fit(time, baseband, tones, start, end, ramps=(if_hz, -if_hz, 0.0)))))
 
