@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout extracted model lo test unit signoff pending powerup lockrange crossings datasheet coupling ripple-split clean
+.PHONY: all deps netlists layout extracted model lo test unit signoff pending powerup settle wake-pulse lockrange crossings datasheet coupling ripple-split clean
 
 all: netlists
 
@@ -73,20 +73,32 @@ pending:
 	@echo "== signoff/pending"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty: nothing is open)"; fi
 
-# Power-up from a 1 ns supply ramp at tt and ss, 1.5 us each (outside CI)
-POWERUP_CORNERS := tt_27C_1v80 ss_m40C_1v71
-powerup: deps netlists layout
-	@for corner in $(POWERUP_CORNERS); do \
-	  rm -rf build/powerup/$$corner; \
-	  signoff sim signoff/ditphase.toml powerup --corner $$corner --samples 0 --out build/powerup/$$corner \
-	    > build/powerup-$$corner.log 2>&1 & \
+# Run bench $(1) through signoff sim at each corner of $(2) side by side into build/$(3), with the
+# extra arguments $(5), then print the figures that match $(4)
+define sim_corners
+	@for corner in $(2); do \
+	  rm -rf build/$(3)/$$corner; \
+	  signoff sim signoff/ditphase.toml $(1) --corner $$corner --samples 0 --out build/$(3)/$$corner $(5) \
+	    > build/$(3)-$$corner.log 2>&1 & \
 	done; wait
-	@for corner in $(POWERUP_CORNERS); do \
-	  run=build/powerup/$$corner/spec/powerup/$$corner; \
+	@for corner in $(2); do \
 	  echo "== $$corner"; \
-	  grep -hE '^(powerup_supply_[0-9u]+_ma|locked|error_deg|drift_deg) =' $$run/run.log $$run/post.log \
-	    || { cat build/powerup-$$corner.log; exit 1; }; \
+	  grep -hE '^($(4)) =' build/$(3)/$$corner/spec/$(1)/*/run.log build/$(3)/$$corner/spec/$(1)/*/post.log \
+	    || { cat build/$(3)-$$corner.log; exit 1; }; \
 	done
+endef
+
+# Power-up from a 1 us supply ramp at tt and ss, 2 us each (outside CI)
+powerup: deps netlists layout
+	$(call sim_corners,powerup,tt_27C_1v80 ss_m40C_1v71,powerup,powerup_supply_[0-9u]+_ma|settled_gate_v|locked|error_deg|lock_[iq]_us|gate_us|v[a-z]+_us|ready_us)
+
+# Gate level and filtered lines over 400 ns at every corner, against the operating point (outside CI)
+settle: deps netlists layout
+	$(call sim_corners,settle,tt_27C_1v80 ss_m40C_1v71 ff_85C_1v89,settle,settled_gate_v|gate_at_[a-z]+_mv|supply_drift_pct|v[a-z]+_drift_mv)
+
+# Wake-up after a 5 ns pd pulse, started with pd low, at the corners where a short pulse hurts most (outside CI)
+wake-pulse: deps netlists layout
+	$(call sim_corners,wake,ss_m40C_1v71 ff_85C_1v89,wake_pulse,wake_us|lock_[iq]_us|v[a-z]+_us|gate_us|error_deg|oneshot_ns,--at pd_pulse=1 --at pd_width=5n)
 
 # Model fit at one corner: band, fine range and one-sided lock range, by bisection (outside CI)
 CORNER ?= tt_27C_1v80

@@ -12,6 +12,19 @@ let ibias_headroom_v = v(vdd) - v(ibias)
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_headroom_v = $&ibias_headroom_v"
 
+* settled mixer gate level and bias lines: no DC flows into them, so the running levels equal these
+let settled_gate = (v(lo_i_p) + v(lo_i_n) + v(lo_q_p) + v(lo_q_n))/4
+let settled_vtail = v(xdut.vtail)
+let settled_vcasc = v(xdut.vcasc)
+let settled_vquad = v(xdut.vquad)
+let settled_vbuf = v(xdut.vbuf)
+set gate_settled_v = $&settled_gate
+set vtail_settled_v = $&settled_vtail
+set vcasc_settled_v = $&settled_vcasc
+set vquad_settled_v = $&settled_vquad
+set vbuf_settled_v = $&settled_vbuf
+echo "settled_gate_v = $&settled_gate"
+
 * current that the gate-bias replica sends into the mixer common mode
 let vmix_ua = 1e6*i(vmix)
 echo "vmix_ua = $&vmix_ua"

@@ -12,10 +12,21 @@
 * coupling between the I and Q windings that the datasheet's coils and leads give, one sign
 .param coil_k=0.00097
 
-* supply with optional 40 MHz ripple, and a 1 ns ramp from zero for the power-up run
-.param powerup=0
-vvdd vdd vdd_ripple dc 0 pwl(0 {-vdd*powerup} 1n 0)
+* supply with optional 40 MHz ripple, and a ramp from zero for the power-up run
+.param powerup=0 ramp=1n
+vvdd vdd vdd_ripple dc 0 pwl(0 {-vdd*powerup} {ramp} 0)
 vripple vdd_ripple 0 dc {vdd} sin({vdd} {ripple_mv*1e-3} 40e6)
+
+* the IP's own supply pin, sensed apart from the receiver's bias mirror
+vdut_vdd vdd dut_vdd 0
+
+* power-down input from a 1 kohm driver with 100 ps edges: pd_start=1 starts in power-down and leaves
+* it at pd_fall, and pd_pulse=1 starts with pd low for one pulse of pd_width ending there instead
+.param pd_start=0 pd_pulse=0 pd_fall=10n pd_width=1n
+.param pd_first={vdd*pd_start*(1-pd_pulse)}
+vpd drv_pd 0 pwl(0 {pd_first} {pd_fall-pd_width} {pd_first} {pd_fall-pd_width+100p} {vdd*pd_start}
++ {pd_fall} {vdd*pd_start} {pd_fall+100p} 0)
+rpd drv_pd pd 1k
 
 * 100 uA bias from a pfet_01v8 mirror on vdd, as the receiver feeds it
 iref_bias ref_bias 0 100u
@@ -70,7 +81,7 @@ rfq3 drv_fq3 fine_q3 1k
 rfq4 drv_fq4 fine_q4 1k
 
 * device under test
-xdut vdd 0 carrier_p carrier_n ibias mix band0 band1
+xdut dut_vdd 0 carrier_p carrier_n ibias mix pd band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4
 + lo_i_p lo_i_n lo_q_p lo_q_n ditphase kiq={coil_k}
 
@@ -91,9 +102,12 @@ cload_p if_p vss 0.5p
 cload_n if_n vss 0.5p
 .ends if_load
 
-* mixer common mode, the DC level of every RF and IF node
-.param vmix=0.5
-vmix mix 0 {vmix}
+* mixer common mode, the DC level of every RF and IF node, with the receiver's source resistance
+* and decoupling when a bench sets them
+.param vmix=0.5 vmix_r=1m vmix_c=1f
+vmix mix_source 0 {vmix}
+rmix mix_source mix {vmix_r}
+cmix mix 0 {vmix_c}
 
 * RF test tone at half the carrier plus the carrier over 32, 50 ohm differential
 .param rf_hz={fin/2+fin/32} rf_pk=0.02

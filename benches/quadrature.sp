@@ -89,9 +89,10 @@ let if_q = v(if_qp) - v(if_qn)
 let ref_i = v(ref_ip) - v(ref_in)
 let ref_q = v(ref_qp) - v(ref_qn)
 let gate_cm = (v(lo_i_p) + v(lo_i_n) + v(lo_q_p) + v(lo_q_n))/4
+let gate_settled = 0*time + $gate_settled_v
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata quadrature.dat carrier lo_i lo_q supply tank_i tank_q rf if_i if_q ref_i ref_q gate_cm
+wrdata quadrature.dat carrier lo_i lo_q supply tank_i tank_q rf if_i if_q ref_i ref_q gate_cm gate_settled
 .endc
 .end

@@ -43,10 +43,12 @@ Operating conditions
        low R and C
    * - Mixer common mode
      - 0.4 to 0.6 V on ``vmix``
+   * - Power-down
+     - ``pd`` high, static
    * - Coils
      - the geometry and spacing of the section on coils
    * - Supply current
-     - 11.9 mA at tt while locked
+     - 11.7 mA at tt while locked, 0.13 uA or less in power-down
 
 Ports
 -----
@@ -72,6 +74,9 @@ Ports
    * - fine_i4 to fine_i0, fine_q4 to fine_q0
      - input
      - static, 0 or vdd, one 5-bit code per divider
+   * - pd
+     - input
+     - static, 0 or vdd, power-down when high
    * - vmix
      - input
      - the mixer's common mode, the DC level of its RF and IF nodes, 0.4 to
@@ -112,8 +117,11 @@ each quad to their pins and add no bias of your own. ``vgate`` is the
 gate-source voltage of a replica of one switch finger (nfet_01v8, W 8 um,
 L 0.15 um) fed 100 uA, with its source on ``vmix``, so the gates sit about
 one threshold above the mixer's common mode at every corner and follow it.
-The replica drives ``vgate`` directly into about 21 pF of MIM, which holds it
-at about 150 ohm at 40 MHz and settles it in about 15 ns.
+The replica drives ``vgate`` directly into about 19 pF of MIM, which holds it
+at about 170 ohm at 40 MHz and settles it in about 17 ns. No DC flows into the
+gates, so their mean level equals ``vgate``'s operating point once the
+buffers run: a 400 ns run of the quadrature bench (``make settle``) finds the
+two within 0.05 mV at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -126,27 +134,28 @@ at about 150 ohm at 40 MHz and settles it in about 15 ns.
    * - gate bias ``vgate`` above ``vmix``
      - 0.83 V at tt, 0.90 V at ss, 0.76 V at ff
    * - LO at the gates, peak differential
-     - 634 mV at tt, 718 mV at ss and 559 mV at ff at equal codes, at least
-       533 mV across the tuning pairs and channels
+     - 619 mV at tt, 693 mV at ss and 550 mV at ff at equal codes, at least
+       524 mV across the tuning pairs and channels
    * - highest gate, and its height above ``vmix``
-     - 1.83 V at ss with vmix at 0.6 V, 0.12 V above vdd. The oxide sees at
-       most 1.23 V from gate to the switch's source and drain, which sit at
+     - 1.82 V at ss with vmix at 0.6 V, 0.11 V above vdd. The oxide sees at
+       most 1.22 V from gate to the switch's source and drain, which sit at
        ``vmix``
    * - conversion gain of each quad against an ideal-LO twin
-     - -0.23 dB (ss) to +0.01 dB (tt) at equal codes, -0.33 to +0.25 dB at
-       the tuning pairs, and -0.28 to +0.08 dB with vmix at 0.4 or 0.6 V
+     - -0.25 dB (ss) to -0.02 dB (tt) at equal codes, the worst pair of each
+       tuning run between -0.35 and +0.22 dB, and -0.29 to +0.06 dB with vmix
+       at 0.4 or 0.6 V
 
 The ideal-LO twin is a reference pair of quads driven by 50% square waves
 from ``vmix`` to vdd, 20 ps edges, behind 50 ohm, 90 degrees apart, on its own
 50 ohm RF source and IF loads of 1 kohm and 0.5 pF. Two 50% quads on one RF
 node load each other, and unevenly away from quadrature: at the extreme
-tuning pairs (55.5 and 123.7 degrees apart at ss) their gains differ by
-0.16 dB with this LO, and by 0.31 dB with the ideal one driven 54.6 and
+tuning pairs (55.5 and 123.6 degrees apart at ss) their gains differ by
+0.14 dB with this LO, and by 0.31 dB with the ideal one driven 54.6 and
 124.6 degrees apart, against at most 0.007 dB at equal codes. The mismatch
 follows how long the I and Q switches conduct together, so a lower gate bias
 shrinks it (0.05 dB with the gates 0.25 V lower on the previous LO), but the
 quads then convert about 1.5 dB over their twins. This LO keeps the gate
-bias that holds the gain within 1 dB of the twin, and leaves the 0.16 dB at
+bias that holds the gain within 1 dB of the twin, and leaves the 0.14 dB at
 the extreme pairs.
 
 Supply ripple at the IF
@@ -164,11 +173,11 @@ sideband of I + jQ at the wanted IF plus or minus 40 MHz is:
    * - Corner
      - Worst of (16, 16), (0, 31) and (31, 0), 4.88 GHz
    * - tt_27C_1v80
-     - -58.7 dBc
+     - -57.6 dBc
    * - ss_m40C_1v71
-     - -54.3 dBc
+     - -53.2 dBc
    * - ff_85C_1v89
-     - -63.5 dBc
+     - -66.4 dBc
 
 The project's own limit is -60 dBc, which this release misses at tt and ss
 (see the README). Sidebands scale with the ripple, so budget your supply's
@@ -178,6 +187,80 @@ a quiet vdd at the LO matters more than at the dividers. The figures are for
 the 4.88 GHz channel; the edge channels have not been run and are expected to
 be worse at the extreme fine codes, where the dividers run near their lock
 edge.
+
+Power-down and wake-up
+----------------------
+
+Drive ``pd`` high (vdd) to power ditphase down and low (0 V) to run it. It is
+a static input like the codes. In power-down the tail, cascode, quad and
+buffer bias lines are pulled to vss, the bias block's pfet mirror is turned
+off at its gates, the reference path opens at the sources of the ``ibias``
+diode and its mirror, and ``vgate`` is tied to ``vmix``, so the mixer switches
+rest off. Nothing is held, so the circuit sits in a true DC state and can stay
+down for any time. The ``ibias`` pin then rises to vdd, so your bias source
+must tolerate running out of headroom. The band and fine codes hold.
+
+When ``pd`` falls, a one-shot made of a res_high_po and two MIMs keeps a
+transmission gate closed across each bias filter resistor for 384 ns (ff) to
+543 ns (ss),
+so every line charges straight from its diode node instead of through its
+filter. The replica rebuilds ``vgate`` with its 100 uA meanwhile. The filters
+close again once every line has settled, and the one-shot draws no current
+while you run. A pd pulse of 5 ns, the shortest that was run, rearms it fully.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt_27C_1v80
+     - ss_m40C_1v71
+     - ff_85C_1v89
+   * - current into vdd and ibias with ``pd`` high
+     - 0.034 uA
+     - 0.015 uA
+     - 0.130 uA
+   * - one-shot, from ``pd`` falling
+     - 471 ns
+     - 543 ns
+     - 384 ns
+   * - wake-up, from ``pd`` falling
+     - 0.30 us
+     - 0.37 us
+     - 0.27 us
+   * - both outputs within 1 degree of their final phase
+     - 0.18 us
+     - 0.32 us
+     - 0.15 us
+   * - mixer gate level within 5 mV of settled
+     - 0.30 us
+     - 0.36 us
+     - 0.25 us
+   * - slowest bias line within 5 mV of settled
+     - 0.26 us (vquad)
+     - 0.37 us (vtail)
+     - 0.27 us (vquad)
+   * - wake-up after a 5 ns pd pulse
+     - not run
+     - 0.22 us
+     - 0.20 us
+
+The wake-up time runs from ``pd`` falling to both outputs locked in
+quadrature, with each output's phase within 1 degree of its final value, and
+the mixer gate level and every bias line within 5 mV of their settled levels.
+It was simulated with ``vmix`` behind 500 ohm and 10 pF: the replica's 95 uA
+into ``vmix`` stops and starts at each pd edge and steps it by about 47 mV,
+and on entering power-down ``vgate``'s 19 pF discharges into ``vmix`` (91 mV
+at ff in a review run). After every wake-up each divider may lock in either
+state, so resolve the quadrature sign again, as after a carrier loss.
+
+From the supply, with ``pd`` low and vdd ramped from 0 over 1 us, both
+outputs lock in quadrature 0.98 us after the ramp starts at tt and 1.14 us at
+ss, the gate level comes within 5 mV of settled at 0.98 and 1.13 us, and every
+bias line at 1.06 and 1.27 us (``make powerup``). Slower ramps were not run.
+
+The table's figures come from the wake-up bench of one ``signoff run
+signoff/ditphase.toml`` (schematic bias and buffers, extracted dividers), the
+pulse from ``make wake-pulse``.
 
 Coils
 -----
@@ -297,17 +380,17 @@ transistor runs of the same extracted circuit, with those transistors.
      - Source
    * - lock at 4.80, 4.88 and 4.96 GHz, drift over the last 20 ns
      - under 1 deg
-     - 0.125 deg
+     - 0.132 deg
      - ss_m40C_1v71, 4.80 GHz
      - extracted
    * - untrimmed quadrature error, equal fine codes, 4.88 GHz
      - within 3 deg
-     - -0.485 deg
+     - -0.488 deg
      - tt_27C_1v80
      - extracted
    * - untrimmed quadrature error, mean plus and minus 3 sigma, 30 samples
      - within 6 deg
-     - +0.29 deg (-1.31 deg)
+     - +0.51 deg (-1.37 deg)
      - tt_27C_1v80
      - extracted, mismatch
    * - phase difference at the pair that lowers it, (0, 31) or (31, 0)
@@ -322,55 +405,56 @@ transistor runs of the same extracted circuit, with those transistors.
      - extracted
    * - drift at the tuning pairs
      - under 1 deg
-     - 0.124 deg
+     - 0.132 deg
      - ss_m40C_1v71
      - extracted
    * - phase-difference ripple, 20 mV peak at 40 MHz on vdd, largest of three pairs
      - at most 2 deg
-     - 0.067 deg
+     - 0.065 deg
      - ff_85C_1v89
      - extracted
    * - least LO swing at the mixer gates across codes
      - at least 250 mV
-     - 555 mV
+     - 546 mV
      - ff_85C_1v89
      - extracted
    * - I to Q swing imbalance across codes
      - within 1 dB
-     - 0.29 dB
+     - 0.33 dB
      - tt_27C_1v80
      - extracted
    * - supply current while locked
      - at most 14 mA
-     - 11.86 mA
+     - 11.69 mA
      - tt_27C_1v80
      - extracted
    * - model against transistors, phase difference at five fine-code pairs
      - within 4 deg
-     - 0.81 deg
+     - 0.84 deg
      - ss_m40C_1v71
      - model against extracted
    * - stretch: lock at 4.70 and 5.06 GHz
      - under 1 deg
-     - 0.122 deg
+     - 0.131 deg
      - ss_m40C_1v71, 5.06 GHz
      - extracted
    * - stretch: untrimmed quadrature error
      - within 1.5 deg
-     - -0.485 deg
+     - -0.488 deg
      - tt_27C_1v80
      - extracted
 
 The same run holds the design to its own rows, which are listed with their
 figures in the README. The one that the model feeds is the lock margin: the
 least distance between the detuning at fine code 0 or 31 and the edge of the
-lock range, on the three channels, is 1.26% of f0 (ss_m40C_1v71) against at
+lock range, on the three channels, is 1.27% of f0 (ss_m40C_1v71) against at
 least 0.7%. The rows on the mixer hold each quad
-within 0.28 dB of its ideal-LO twin, the I to Q gain within 0.007 dB at equal
+within 0.29 dB of its ideal-LO twin, the I to Q gain within 0.007 dB at equal
 codes and the image rejection at 46.0 dB or more with the coils coupled by
-0.097% in either sign. Two own rows are open: the ripple sidebands (see
-Supply ripple at the IF) and the I to Q gain match at the extreme tuning
-pairs, 0.16 dB at ss against 0.1 dB, which trades against
+0.097% in either sign. The wake-up from power-down takes 0.37 us at worst (ss) and the power-down
+current is 0.13 uA at worst (ff), against 1 us and 10 uA. Two own rows are
+open: the ripple sidebands (see Supply ripple at the IF) and the I to Q gain match at the extreme tuning
+pairs, 0.14 dB at ss against 0.1 dB, which trades against
 the gain over the twin (see Driving the mixer).
 
 The drawn core is signed off on its own by ``signoff run
@@ -702,9 +786,14 @@ and an on-chip balun divider.
        with the tank's own swing, and larger loads put the pair in triode at
        ss
    * - 0.67 kohm gate resistors on a vgate driven straight from its replica
-       into about 21 pF
+       into about 19 pF
      - the loads tie the drains' common mode to vdd, and a 5.3 kohm gate
        resistor passed half of its 40 MHz ripple to the mixer gates
+   * - a ``pd`` input that pulls every bias line to vss, and a one-shot of
+       res_high_po and MIM that bypasses the filter resistors at wake
+     - a duty-cycled receiver turns its LO off between packets, and the
+       filters' time constants of 200 to 600 ns would otherwise set the
+       wake-up time
    * - coils 902 um apart with 20 um leads whose ends cross at both coils,
        and the fixed tank MIMs cut to 9.2 um
      - a 1% coupling between the coils moves the angle by 6 degrees, and the

@@ -493,8 +493,8 @@ the corners and crossings (G1 to G8).
      - Gate resistors of 5.3 kohm (about 3 ns), and a row on the gates'
        mean level.
      - Own row ``gate_settled`` (mean gate level over the last IF period
-       against the one before, within 5 mV).
-     - met: at most 0.09 mV, since the LO-path change with vgate driven straight from its replica (gate level against its settled value is H5's, later work)
+       against its settled level, the operating point's, within 5 mV).
+     - met: -0.10 mV at worst
    * - G7
      - The change's figures were off: vbuf is 1.21 to 1.30 V, not 1.0 V, the
        gate swing 0.93 to 0.96 V peak differential, and the buffer's Miller
@@ -580,8 +580,10 @@ cases are the reviewers'; the status column gives this project's runs.
      - major, at start-up
      - Faster vbuf and vgate lines, ``gate_settled`` against the settled
        level, the power-up run's gate-level time.
-     - The start-up and power-down work.
-     - open: not built yet
+     - Own rows ``gate_settled`` and ``wake_up``; ``make settle`` and
+       ``make powerup``.
+     - met: the gate level -0.10 mV from settled in the benches' window; from
+       a 1 us supply ramp it is within 5 mV at 0.98 us (tt) and 1.13 us (ss)
    * - H6
      - ss, (16, 16): the buffer pair's drain falls 38 mV into triode for 18%
        of each cycle.
@@ -624,8 +626,11 @@ cases are the reviewers'; the status column gives this project's runs.
      - major
      - Lines disturbed less, vgate out of the filter rows, settled level
        from a long run.
-     - The start-up and power-down work.
-     - open: not built yet
+     - Own row ``gate_settled`` against the operating point; ``make
+       settle`` (400 ns at every corner).
+     - done: vgate on its replica into 19 pF, vtail on four times the MIM at
+       the same corner; the gate level within 0.05 mV of the operating point
+       after 400 ns
    * - P3
      - The nearest band is the wrong band: at ss, 4.80 GHz, band 1 on its
        narrow side leaves 0.60 to 0.66% against 1.17% in band 0.
@@ -819,3 +824,155 @@ its findings, and the gate resistors and vgate were kept with 2.5 mA tails.
      - Listed with the crossings.
      - ``make crossings``, ``signoff/pending``.
      - met: +0.63 dB with 2.5 mA tails (make crossings on this release)
+
+Review of the plan for power-down
+---------------------------------
+
+The plan's subsection on start-up and power-down was read by one reviewer
+with the specification, the schematics and H5, working by hand (Q1 to Q5).
+The plan was fixed before the change below was drawn up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Q1
+     - MIMs held at their running levels on the tail, cascode, quad and
+       buffer gates leave 11 mA flowing in power-down.
+     - blocker
+     - Nothing is held: the lines are pulled to vss and recharged at wake
+       through a one-shot bypass of each filter resistor.
+     - Own row ``power_down_current``.
+     - met: 0.13 uA at worst (ff_85C_1v89), 0.015 uA at ss
+   * - Q2
+     - A held level is wrong at wake: the reference nodes take 15 to 20 ns to
+       return and leakage droops held lines by 19 to 48 mV per ms at ff 85 C.
+     - major
+     - As Q1, no hold.
+     - Own row ``wake_up`` with every line timed against its settled level.
+     - met: 0.27 to 0.37 us with every line timed
+   * - Q3
+     - vgate through its 203 ns line needs about 1.1 us to come back at ss.
+     - major
+     - vgate driven by the replica into about 19 pF and rebuilt at wake;
+       the wake-up bench feeds vmix through 500 ohm and 10 pF.
+     - Own rows ``wake_up`` and ``gate_settled``.
+     - met: the gate level is within 5 mV 0.25 to 0.36 us after pd falls; ``gate_settled`` -0.10 mV at worst
+   * - Q4
+     - A 1.1 us wake-up run is 11 CPU minutes a corner.
+     - major
+     - The bench starts from the power-down operating point and the design
+       aims at about 0.3 us, so 0.6 us is run.
+     - The README's CPU figures.
+     - done: 0.6 us runs of about 3.8 CPU minutes a corner
+   * - Q5
+     - A switch between the ibias pin and its diode sits at 0.9 V with one
+       threshold of drive at ss.
+     - moderate
+     - One nfet (W 14 um, L 0.15 um) at the joined sources of the input
+       diode and its mirror, which drop the same few mV.
+     - Own row ``ibias_headroom``.
+     - met: the ibias pin 0.81 V below vdd at ss
+
+Review of the power-down change
+-------------------------------
+
+The power-down switches, the wake-up one-shot, the settled gate level and the
+wake-up bench were handed, with the specification, to one reviewer with no
+part in them. It built the proposed bias block into copies of the sign-off
+decks on the extracted dividers and ran the corners, entering and leaving
+power-down and a short pd pulse (about 25 runs of its own). The change was
+fixed on its findings before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - ss: at wake the tail reference's cascode has no gate drive until the
+       ladder brings cref up, so tref runs to 1.48 V and vtail follows it
+       through the bypass. The standard-Vt bypass gates then show 323 kohm
+       near 0.9 V, and vtail is still 83 mV high 0.6 us after wake (the
+       supply at 20.3 mA).
+     - blocker
+     - Bypass gates of nfet_01v8_lvt and pfet_01v8_lvt at L 0.35 um (under
+       10 kohm from 0.3 to 1.7 V at ss), and the reference's cascode
+       device biased from a diode of its own, so tref no longer waits for
+       the ladder.
+     - Own row ``wake_up``, which times vtail against its settled level.
+     - met: vtail within 5 mV 0.20 to 0.37 us after pd falls
+   * - W2
+     - The bench's criteria saw only the phase and the gate level, so ss
+       passed at 0.352 us with vtail 83 mV high and the phase still moving.
+     - major
+     - vtail, vcasc, vquad and vbuf are each timed to 5 mV of their levels
+       at the pd-low operating point, where no DC flows into them.
+     - ``benches/post/wake.py`` and its tests on generated records
+       (``wake_line``, ``wake_stuck``).
+     - fixed
+   * - W3
+     - With the vquad bypass left off, the wake-up row still passed (0.524 us
+       at tt) with vquad 578 mV low.
+     - major
+     - As W2. Such a record now gives no wake-up time, so the row fails as
+       not measured. Sign-off counts a planted fault only when a met figure
+       turns into a missed one, so the planted fault of this part leaves
+       the reference unswitched instead.
+     - Test ``test_wake_not_reached`` (``wake_stuck``); planted fault
+       ``reference_not_switched``, which must fail ``power_down_current``.
+     - fixed; the planted fault is caught at about 200 uA
+   * - W4
+     - ff: the one-shot ended at 309 ns with vquad 21 mV and vcasc 13 mV
+       short, because the 25 uA ladder charges about 5.5 pF.
+     - moderate
+     - The ladder's pfet, diode and resistor three times over (75 uA at the
+       same levels) and the one-shot's resistor from 160 to 200 um.
+     - Own row ``wake_up`` at ff.
+     - met: at ff vcasc and vquad within 5 mV at 0.25 and 0.27 us, the one-shot ending at 0.38 us
+   * - W5
+     - A 5 ns pd pulse did not rearm the one-shot (its W 1 um reset left osx
+       at 1.09 V at ff), while the lines collapsed and then recovered
+       through their filters, vquad still 114 mV low 555 ns later.
+     - moderate
+     - The reset device W 10 um; the datasheet states the pulse that was
+       run.
+     - ``make wake-pulse`` (5 ns pulse at ss and ff, outside CI).
+     - met: the one-shot rearms; wake-up 0.22 us at ss and 0.20 us at ff after a 5 ns pulse
+   * - W6
+     - The ladder doubled by widths moved vcasc by up to -19.4 mV and the
+       tail margin at ss from 92.4 to 76.2 mV.
+     - minor
+     - Repeated instances of the same devices, so the levels do not move.
+     - Own row ``tail_margin``.
+     - met: 78.9 mV at ff
+   * - W7
+     - The change's one-shot lengths (250 to 350 ns) and the reference
+       switch's drop (7 mV) were off: the runs gave 309 to 434 ns and 14 to
+       17 mV, and with a 1 us supply ramp the one-shot closes before the
+       supply is up.
+     - minor
+     - The datasheet and the schematic's comments give the simulated
+       figures; the power-up run is recorded as it is.
+     - ``make powerup``; the wake-up bench.
+     - done: one-shot 384 to 543 ns, the ibias pin 0.81 V below vdd at ss, the power-up times in the datasheet
+
+Held on review: in power-down vgate and vmix sit at 0.500 V, pgate at vdd,
+every line within 0.2 mV of vss and the ibias pin at vdd; the gate level at
+0.6 us lies within 1.41 mV of the pd-low operating point, so that point
+serves as the settled level; charge injection at the end of the one-shot
+moves no line by more than about 2 mV, because en falls over about 100 ns;
+the lines fall below 25 mV within 60 ns of entering power-down (vquad within
+100 ns), while vmix rises by 91 mV at ff as vgate's MIMs discharge into it;
+a 600 ns run costs 161 to 173 CPU seconds a corner.

@@ -312,6 +312,9 @@ conflict at the gate biases tried, so ``tuning_gain_match`` stays open with
 the design's figure and no row is eased. An earlier state of the change
 (1.25 ohm leads, squeezed bands) gave 0.299, 0.264 and 0.305 dB for the same
 three attempts at 61.4 and 117.8 degrees, against 0.285 dB for the reference.
+The LO-path change brought the design's figure to 0.162 dB at ss, and the
+power-down change to 0.138 dB, with vtail less disturbed at the start of the
+run; neither is a new attempt at the row.
 
 Gain over the twin at a crossing
 --------------------------------
@@ -360,7 +363,10 @@ over the twins and a pair in triode), 0.67 kohm gate resistors on a stiff
 vgate with 3.5 mA tails (-57.6 dBc at ss, but the pair in triode at ss and
 the tail 36.9 mV above vdsat at ff), and the same gate resistors and vgate
 with the 2.5 mA tails, which is committed: -58.7 dBc at tt, -54.3 dBc at ss
-and -63.5 dBc at ff. The row stays in ``signoff/pending`` with that figure.
+and -63.5 dBc at ff. The power-down change that followed (vgate on 19 pF
+instead of 21 pF, vtail on four MIMs, a cascode bias of its own for the tail
+reference) reads -57.6 dBc at tt, -53.2 dBc at ss and -66.4 dBc at ff. The
+row stays in ``signoff/pending`` with these figures.
 The buffer path alone stays about 10 dB over the row at ss, and what brings
 (16, 16) to -62.5 dBc there is a partial cancellation with the dividers' path
 that the extreme code pairs undo, so a fix has to take the drains' common
@@ -378,3 +384,66 @@ to 5.3 um (about 370 ohm), which gave +16.6 mV at ss with the buffer tail
 one for two against the tail's at ff, which is why the loads moved too. With
 the lower gate resistors of this release the LO is smaller and the margin at
 ss is 131 mV.
+
+Wake-up held up by the tail reference
+-------------------------------------
+
+The first power-down cut bypassed each filter resistor at wake with a
+standard-Vt transmission gate (nfet W 1 um, pfet W 2 um, L 0.15 um) and fed
+the ladder 50 uA through wider devices. A review run at ss found vtail still
+83 mV high 0.6 us after pd fell, with the supply at 20.3 mA. The tail
+reference's cascode device took its gate from cref, which the ladder charges
+together with vcasc and vquad, so for the first 100 ns the reference's
+102.5 uA had nowhere to go and tref ran up to 1.48 V, pulling vtail with it.
+When tref came back, the standard-Vt gate showed 323 kohm near 0.9 V at
+-40 C, more than the filter resistor, and vtail fell back only through its
+filter. The bypass gates are now nfet_01v8_lvt and pfet_01v8_lvt at
+L 0.35 um (under 10 kohm from 0.3 to 1.7 V at ss), and the cascode device
+takes its gate from a diode of its own (a copy of the ladder's pfet and
+diode, 25 uA), so tref settles in step with its own current. vtail then
+peaks 3 mV above its level at tt and settles within 5 mV in about 0.1 us.
+
+The same review found three more faults in the first cut. The ladder
+doubled by widths moved vcasc by up to 19 mV, because the wider diode and the
+shorter resistor do not scale exactly; the ladder is now the same pfet, diode
+and resistor three times over. At ff the one-shot ended at 309 ns with vquad
+21 mV short, and the 75 uA ladder with a 200 um one-shot resistor settles
+vcasc and vquad in 0.27 to 0.30 us against a one-shot of about 390 to 540 ns.
+(A second cut with the ladder twice over and a 240 um resistor kept the
+one-shot on until 590 ns at ss, too close to the end of the 600 ns bench.)
+And a 5 ns pd pulse did not rearm the one-shot, because its W 1 um reset left
+the timing node above the NOR's threshold; the reset is now W 10 um.
+
+Wake-up bench blind to the bias lines
+-------------------------------------
+
+The first wake-up post timed only the outputs' phase and the mixer gate
+level, so it passed the first cut at ss in 0.352 us while vtail was 83 mV
+high, and it passed a copy with the vquad bypass removed, vquad 578 mV low
+at the end. It now also times vtail, vcasc, vquad and vbuf, each against its
+level at the pd-low operating point, and gives no wake-up time for a record
+in which any of them is still outside 5 mV at the end, so the wake-up row
+fails as not measured.
+
+A planted fault that leaves one line's bypass off was tried first (vquad,
+then vtail, then vbuf). Each leaves the circuit short of settled at the end
+of the 0.6 us run, so the row fails as not measured, but sign-off counts a
+planted fault as caught only when a met figure turns into a missed one. An
+extrapolation of the slow line's decay gave a figure at tt (1.31 us with the
+vtail bypass off), but at ss the phase was still moving and at ff a second
+line was drifting away, so no honest figure came out at every corner, and the
+extrapolation was dropped. The planted fault of this part leaves the ibias
+diode and its mirror on vss, which the power-down current row catches at
+about 200 uA; the missing-bypass case stays covered by the line check and its
+tests.
+
+Tail line disturbed when the oscillation starts
+-----------------------------------------------
+
+The 400 ns run of ``make settle`` showed vtail still 1.3 mV above its
+settled level at the end of the 50 ns benches' window, and the supply current
+1.1% high, because the tail gates' charge changes when the dividers start and
+the line then relaxes through its filter (about 290 ns). vtail now has four
+30x30 um MIMs instead of one and a 26 um filter resistor instead of 48 um, for
+the same corner, so the same charge moves it about half as much: 0.66 mV and
+0.57% at tt. The other lines move the supply less and were left as they were.

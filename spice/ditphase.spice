@@ -1,11 +1,11 @@
 * ditphase top level
 
-.subckt ditphase vdd vss carrier_p carrier_n ibias vmix band0 band1
+.subckt ditphase vdd vss carrier_p carrier_n ibias vmix pd band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4
 + lo_i_p lo_i_n lo_q_p lo_q_n kiq=0
 
 * bias
-xbias ibias vmix vtail vcasc vquad vbuf vgate vdd vss bias
+xbias ibias vmix pd vtail vcasc vquad vbuf vgate vdd vss bias
 
 * I and Q dividers, the drawn core
 xdividers ti_p ti_n tq_p tq_n vdd vss carrier_p carrier_n vtail vcasc vquad band0 band1

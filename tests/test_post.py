@@ -254,8 +254,9 @@ def test_quadrature_mixer(tmp_path):
     assert result["irr_db"] == pytest.approx(image_rejection_db(-0.10, 0.5), abs=0.02)
     assert result["ref_irr_db"] == pytest.approx(image_rejection_db(-0.05, 0.0), abs=0.02)
 
-    # The gate level creeps by 0.3 mV/ns, so one IF period later it sits 1.97 mV higher
-    assert result["gate_settle_mv"] == pytest.approx(0.3 * 32 / 4.88, abs=0.01)
+    # The gate level creeps up from its settled level by 0.3 mV/ns, so over the last IF period of
+    # the 20.2 ns record it sits 5.08 mV high
+    assert result["gate_settle_mv"] == pytest.approx(0.3 * (20.2 - 32 / 4.88 / 2), abs=0.01)
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(TUNING)))

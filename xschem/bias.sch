@@ -13,8 +13,8 @@ T {W/L 80 keeps the pfet
 mirror out of triode} 940 -160 0 0 0.2 0.2 {}
 T {82/80 of Mpd: trims the
 mirror drain-voltage error} 1280 -160 0 0 0.2 0.2 {}
-T {1/4 of Mpd: 25 uA
-into the cascode ladder} 1620 -160 0 0 0.2 0.2 {}
+T {1/4 of Mpd: 25 uA into
+the ladder, one of three} 1620 -160 0 0 0.2 0.2 {}
 T {1/30 of the divider cascode} 1960 -160 0 0 0.2 0.2 {}
 T {one finger of a tail
 device: 100 uA for 1 mA} 260 140 0 0 0.2 0.2 {}
@@ -22,22 +22,29 @@ T {L 15.5 um: puts the quad
 sources about 0.35 V above mid at tt} 600 140 0 0 0.2 0.2 {}
 T {W/L 0.52: vcasc puts
 mid near 0.3 V} 940 140 0 0 0.2 0.2 {}
-T {L 48 um with 1.9 pF and
-ten tail gates: 0.5 to 0.9 MHz} 1280 140 0 0 0.2 0.2 {}
-T {30x30 um, about 1.9 pF} 1620 140 0 0 0.2 0.2 {}
-T {L 120 um: 0.45 to 0.9 MHz} 1960 140 0 0 0.2 0.2 {}
+T {L 26 um with 7.6 pF and
+ten tail gates: 0.47 to 0.68 MHz,
+235 to 335 ns} 1280 140 0 0 0.2 0.2 {}
+T {30x30 um, about 1.9 pF, and
+C1_1 to C1_3: 7.6 pF, so the tail
+gates' charge at the oscillation's
+start moves vtail half as much} 1620 140 0 0 0.2 0.2 {}
+T {L 120 um: 0.52 to 0.82 MHz,
+195 to 310 ns} 1960 140 0 0 0.2 0.2 {}
 T {30x30 um, about 1.9 pF} 260 440 0 0 0.2 0.2 {}
-T {L 150 um: 0.25 to 0.5 MHz} 600 440 0 0 0.2 0.2 {}
+T {L 150 um: 0.26 to 0.39 MHz,
+405 to 610 ns} 600 440 0 0 0.2 0.2 {}
 T {20x20 um, about 0.85 pF} 940 440 0 0 0.2 0.2 {}
-T {L 150 um: 0.3 to 0.6 MHz} 1280 440 0 0 0.2 0.2 {}
+T {L 150 um: 0.32 to 0.47 MHz,
+335 to 500 ns} 1280 440 0 0 0.2 0.2 {}
 T {20x20 um, about 0.85 pF} 1620 440 0 0 0.2 0.2 {}
 N 220 -230 220 -250 {lab=ibias}
 N 180 -200 160 -200 {lab=ibias}
-N 220 -170 220 -150 {lab=vss}
+N 220 -170 220 -150 {lab=rsrc}
 N 220 -200 250 -200 {lab=vss}
 N 560 -230 560 -250 {lab=pgate}
 N 520 -200 500 -200 {lab=ibias}
-N 560 -170 560 -150 {lab=vss}
+N 560 -170 560 -150 {lab=rsrc}
 N 560 -200 590 -200 {lab=vss}
 N 900 -170 900 -150 {lab=pgate}
 N 860 -200 840 -200 {lab=pgate}
@@ -52,7 +59,7 @@ N 1540 -200 1520 -200 {lab=pgate}
 N 1580 -230 1580 -250 {lab=vdd}
 N 1580 -200 1610 -200 {lab=vdd}
 N 1920 -230 1920 -250 {lab=tref}
-N 1880 -200 1860 -200 {lab=cref}
+N 1880 -200 1860 -200 {lab=tcas}
 N 1920 -170 1920 -150 {lab=rmid}
 N 1920 -200 1950 -200 {lab=vss}
 N 220 70 220 50 {lab=rmid}
@@ -102,7 +109,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 160 -200 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 220 -150 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l3 sig_type=std_logic lab=rsrc}
 C {devices/lab_pin.sym} 250 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -200 0 0 {name=Mfeed
 W=16
@@ -120,7 +127,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 -250 0 0 {name=l5 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 500 -200 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 560 -150 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 -150 0 0 {name=l7 sig_type=std_logic lab=rsrc}
 C {devices/lab_pin.sym} 590 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=Mpd
 W=80
@@ -191,7 +198,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 -250 0 0 {name=l21 sig_type=std_logic lab=tref}
-C {devices/lab_pin.sym} 1860 -200 0 0 {name=l22 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1860 -200 0 0 {name=l22 sig_type=std_logic lab=tcas}
 C {devices/lab_pin.sym} 1920 -150 0 0 {name=l23 sig_type=std_logic lab=rmid}
 C {devices/lab_pin.sym} 1950 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=Mr
@@ -239,7 +246,7 @@ C {devices/lab_pin.sym} 840 100 0 0 {name=l33 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 900 150 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 930 100 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1220 100 0 0 {name=F1
-L=48
+L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -287,18 +294,18 @@ the switch replica} 260 740 0 0 0.2 0.2 {}
 T {one finger of a mixer switch,
 source on the mixer common
 mode: vgate follows its Vgs} 600 740 0 0 0.2 0.2 {}
-T {11 x 30x30 um, about 21 pF,
-straight on the replica: holds
-vgate within about 150 ohm at
-40 MHz against the gates' ripple,
-and settles in about 14 ns} 1260 740 0 0 0.2 0.2 {}
+T {10 x 30x30 um, about 19 pF,
+straight on the replica: about
+170 ohm at 40 MHz against the
+gates' ripple; settles in about
+17 ns running, and is rebuilt in
+0.25 to 0.35 us at wake} 1260 740 0 0 0.2 0.2 {}
 T {5/4 of Mpd: 125 uA} 1620 740 0 0 0.2 0.2 {}
 T {W 4 um: the buffer pair's
 current density at 1.25 mA} 1960 740 0 0 0.2 0.2 {}
-T {L 1.2 um, about 2.2 kohm:
-puts the buffer tail near
-0.27 V, so the pair stays
-out of triode at ss} 240 1040 0 0 0.2 0.2 {}
+T {L 1.3 um: puts the buffer
+tail near 0.27 V, so the pair
+stays out of triode at ss} 240 1040 0 0 0.2 0.2 {}
 N 220 730 220 750 {lab=vgate}
 N 180 700 160 700 {lab=pgate}
 N 220 670 220 650 {lab=vdd}
@@ -457,9 +464,762 @@ N 800 1470 800 1450 {lab=vgate}
 N 800 1530 800 1550 {lab=vss}
 C {devices/lab_pin.sym} 800 1450 0 0 {name=lg9 sig_type=std_logic lab=vgate}
 C {devices/lab_pin.sym} 800 1550 0 0 {name=ls9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=C5_10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-N 1000 1470 1000 1450 {lab=vgate}
-N 1000 1530 1000 1550 {lab=vss}
-C {devices/lab_pin.sym} 1000 1450 0 0 {name=lg10 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 1000 1550 0 0 {name=ls10 sig_type=std_logic lab=vss}
-T {C5_1 to C5_10: ten more of C5 on vgate} 200 1180 0 0 0.2 0.2 {}
+T {C5_1 to C5_9: nine more of C5 on vgate} 200 1180 0 0 0.2 0.2 {}
+T {C1_1 to C1_3: three more of C1 on vtail} 1400 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1300 0 0 {name=C1_1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1400 1270 1400 1250 {lab=vtail}
+N 1400 1330 1400 1350 {lab=vss}
+C {devices/lab_pin.sym} 1400 1250 0 0 {name=lt1 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1400 1350 0 0 {name=lts1 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1300 0 0 {name=C1_2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1600 1270 1600 1250 {lab=vtail}
+N 1600 1330 1600 1350 {lab=vss}
+C {devices/lab_pin.sym} 1600 1250 0 0 {name=lt2 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1600 1350 0 0 {name=lts2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1300 0 0 {name=C1_3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1800 1270 1800 1250 {lab=vtail}
+N 1800 1330 1800 1350 {lab=vss}
+C {devices/lab_pin.sym} 1800 1250 0 0 {name=lt3 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1800 1350 0 0 {name=lts3 sig_type=std_logic lab=vss}
+T {Power-down and wake-up} 60 1700 0 0 0.5 0.5 {}
+N 220 1820 220 1800 {lab=pdb}
+N 180 1850 160 1850 {lab=pd}
+N 220 1880 220 1900 {lab=vss}
+N 220 1850 250 1850 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1850 0 0 {name=Minv_n
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1800 0 0 {name=lw1 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 160 1850 0 0 {name=lw2 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 220 1900 0 0 {name=lw3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 250 1850 0 1 {name=lw4 sig_type=std_logic lab=vss}
+N 560 1820 560 1800 {lab=vdd}
+N 520 1850 500 1850 {lab=pd}
+N 560 1880 560 1900 {lab=pdb}
+N 560 1850 590 1850 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 540 1850 0 0 {name=Minv_p
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 1800 0 0 {name=lw5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 1850 0 0 {name=lw6 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 560 1900 0 0 {name=lw7 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 590 1850 0 1 {name=lw8 sig_type=std_logic lab=vdd}
+T {pd inverter} 260 1890 0 0 0.2 0.2 {}
+N 900 1820 900 1800 {lab=rsrc}
+N 860 1850 840 1850 {lab=pdb}
+N 900 1880 900 1900 {lab=vss}
+N 900 1850 930 1850 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1850 0 0 {name=Msrc
+W=14
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 1800 0 0 {name=lw9 sig_type=std_logic lab=rsrc}
+C {devices/lab_pin.sym} 840 1850 0 0 {name=lw10 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 900 1900 0 0 {name=lw11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 930 1850 0 1 {name=lw12 sig_type=std_logic lab=vss}
+T {W/L 93, about 35 ohm:
+opens the reference at the
+joined sources of Mref and
+Mfeed, 14 to 17 mV under both} 940 1890 0 0 0.2 0.2 {}
+N 1240 1820 1240 1800 {lab=vdd}
+N 1200 1850 1180 1850 {lab=pdb}
+N 1240 1880 1240 1900 {lab=pgate}
+N 1240 1850 1270 1850 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 1850 0 0 {name=Mup
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 1800 0 0 {name=lw13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 1850 0 0 {name=lw14 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1240 1900 0 0 {name=lw15 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1270 1850 0 1 {name=lw16 sig_type=std_logic lab=vdd}
+T {pulls the pfet mirror
+off in power-down} 1280 1890 0 0 0.2 0.2 {}
+N 1580 1820 1580 1800 {lab=vgate}
+N 1540 1850 1520 1850 {lab=pd}
+N 1580 1880 1580 1900 {lab=vmix}
+N 1580 1850 1610 1850 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1850 0 0 {name=Mdg
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=lw17 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1520 1850 0 0 {name=lw18 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1580 1900 0 0 {name=lw19 sig_type=std_logic lab=vmix}
+C {devices/lab_pin.sym} 1610 1850 0 1 {name=lw20 sig_type=std_logic lab=vss}
+T {rests the mixer gates
+on vmix, switches off} 1620 1890 0 0 0.2 0.2 {}
+N 220 2120 220 2100 {lab=vtail}
+N 180 2150 160 2150 {lab=pd}
+N 220 2180 220 2200 {lab=vss}
+N 220 2150 250 2150 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2150 0 0 {name=Md_vtail
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2100 0 0 {name=lw21 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 160 2150 0 0 {name=lw22 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 220 2200 0 0 {name=lw23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 250 2150 0 1 {name=lw24 sig_type=std_logic lab=vss}
+N 560 2120 560 2100 {lab=vcasc}
+N 520 2150 500 2150 {lab=pd}
+N 560 2180 560 2200 {lab=vss}
+N 560 2150 590 2150 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 540 2150 0 0 {name=Md_vcasc
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 2100 0 0 {name=lw25 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 500 2150 0 0 {name=lw26 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 560 2200 0 0 {name=lw27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 590 2150 0 1 {name=lw28 sig_type=std_logic lab=vss}
+N 900 2120 900 2100 {lab=vquad}
+N 860 2150 840 2150 {lab=pd}
+N 900 2180 900 2200 {lab=vss}
+N 900 2150 930 2150 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2150 0 0 {name=Md_vquad
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 2100 0 0 {name=lw29 sig_type=std_logic lab=vquad}
+C {devices/lab_pin.sym} 840 2150 0 0 {name=lw30 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 900 2200 0 0 {name=lw31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 930 2150 0 1 {name=lw32 sig_type=std_logic lab=vss}
+N 1240 2120 1240 2100 {lab=vbuf}
+N 1200 2150 1180 2150 {lab=pd}
+N 1240 2180 1240 2200 {lab=vss}
+N 1240 2150 1270 2150 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2150 0 0 {name=Md_vbuf
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 2100 0 0 {name=lw33 sig_type=std_logic lab=vbuf}
+C {devices/lab_pin.sym} 1180 2150 0 0 {name=lw34 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1240 2200 0 0 {name=lw35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1270 2150 0 1 {name=lw36 sig_type=std_logic lab=vss}
+T {L 0.5 um: off leakage
+through the filter
+resistors moves no line} 260 2190 0 0 0.2 0.2 {}
+N 1580 2120 1580 2100 {lab=vdd}
+N 1540 2150 1520 2150 {lab=pgate}
+N 1580 2180 1580 2200 {lab=tcas}
+N 1580 2150 1610 2150 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2150 0 0 {name=Mpc
+W=20
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=lw37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 2150 0 0 {name=lw38 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=lw39 sig_type=std_logic lab=tcas}
+C {devices/lab_pin.sym} 1610 2150 0 1 {name=lw40 sig_type=std_logic lab=vdd}
+N 1920 2120 1920 2100 {lab=tcas}
+N 1880 2150 1860 2150 {lab=tcas}
+N 1920 2180 1920 2200 {lab=vss}
+N 1920 2150 1950 2150 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2150 0 0 {name=Mcc
+W=0.52
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 2100 0 0 {name=lw41 sig_type=std_logic lab=tcas}
+C {devices/lab_pin.sym} 1860 2150 0 0 {name=lw42 sig_type=std_logic lab=tcas}
+C {devices/lab_pin.sym} 1920 2200 0 0 {name=lw43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1950 2150 0 1 {name=lw44 sig_type=std_logic lab=vss}
+T {copy of Mpl and Mcd: Mcr
+gets its own cascode bias,
+so tref cannot run high at
+wake while vcasc charges} 1620 2190 0 0 0.2 0.2 {}
+N 220 2420 220 2400 {lab=vdd}
+N 180 2450 160 2450 {lab=pgate}
+N 220 2480 220 2500 {lab=qref}
+N 220 2450 250 2450 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2450 0 0 {name=Mpl_2
+W=20
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2400 0 0 {name=lw45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 160 2450 0 0 {name=lw46 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 220 2500 0 0 {name=lw47 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 250 2450 0 1 {name=lw48 sig_type=std_logic lab=vdd}
+N 560 2420 560 2400 {lab=vdd}
+N 520 2450 500 2450 {lab=pgate}
+N 560 2480 560 2500 {lab=qref}
+N 560 2450 590 2450 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 540 2450 0 0 {name=Mpl_3
+W=20
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 2400 0 0 {name=lw49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 2450 0 0 {name=lw50 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 560 2500 0 0 {name=lw51 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 590 2450 0 1 {name=lw52 sig_type=std_logic lab=vdd}
+N 900 2420 900 2400 {lab=cref}
+N 860 2450 840 2450 {lab=cref}
+N 900 2480 900 2500 {lab=vss}
+N 900 2450 930 2450 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2450 0 0 {name=Mcd_2
+W=0.52
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 2400 0 0 {name=lw53 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 840 2450 0 0 {name=lw54 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 900 2500 0 0 {name=lw55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 930 2450 0 1 {name=lw56 sig_type=std_logic lab=vss}
+N 1240 2420 1240 2400 {lab=cref}
+N 1200 2450 1180 2450 {lab=cref}
+N 1240 2480 1240 2500 {lab=vss}
+N 1240 2450 1270 2450 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2450 0 0 {name=Mcd_3
+W=0.52
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=lw57 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1180 2450 0 0 {name=lw58 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1240 2500 0 0 {name=lw59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1270 2450 0 1 {name=lw60 sig_type=std_logic lab=vss}
+N 1560 2420 1560 2400 {lab=qref}
+N 1560 2480 1560 2500 {lab=cref}
+N 1540 2450 1520 2450 {lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 2450 0 0 {name=Rladder_2
+L=15.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1560 2400 0 0 {name=lw61 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 1560 2500 0 0 {name=lw62 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1520 2450 0 0 {name=lw63 sig_type=std_logic lab=vss}
+N 1900 2420 1900 2400 {lab=qref}
+N 1900 2480 1900 2500 {lab=cref}
+N 1880 2450 1860 2450 {lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 2450 0 0 {name=Rladder_3
+L=15.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1900 2400 0 0 {name=lw64 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 1900 2500 0 0 {name=lw65 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1860 2450 0 0 {name=lw66 sig_type=std_logic lab=vss}
+T {Mpl, Mcd and Rladder three
+times over: 75 uA charges
+vcasc and vquad at wake
+with the same levels} 260 2490 0 0 0.2 0.2 {}
+N 200 2720 200 2700 {lab=pdb}
+N 200 2780 200 2800 {lab=osx}
+N 180 2750 160 2750 {lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 2750 0 0 {name=Ros
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2700 0 0 {name=lw67 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 200 2800 0 0 {name=lw68 sig_type=std_logic lab=osx}
+C {devices/lab_pin.sym} 160 2750 0 0 {name=lw69 sig_type=std_logic lab=vss}
+T {L 200 um, about 190 kohm:
+en lasts 390 to 540 ns} 260 2790 0 0 0.2 0.2 {}
+N 540 2720 540 2700 {lab=osx}
+N 540 2780 540 2800 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 2750 0 0 {name=Cos1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2700 0 0 {name=lw70 sig_type=std_logic lab=osx}
+C {devices/lab_pin.sym} 540 2800 0 0 {name=lw71 sig_type=std_logic lab=vss}
+N 880 2720 880 2700 {lab=osx}
+N 880 2780 880 2800 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2750 0 0 {name=Cos2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 2700 0 0 {name=lw72 sig_type=std_logic lab=osx}
+C {devices/lab_pin.sym} 880 2800 0 0 {name=lw73 sig_type=std_logic lab=vss}
+T {2 x 30x30 um, about 3.8 pF} 600 2790 0 0 0.2 0.2 {}
+N 1240 2720 1240 2700 {lab=osx}
+N 1200 2750 1180 2750 {lab=pd}
+N 1240 2780 1240 2800 {lab=vss}
+N 1240 2750 1270 2750 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2750 0 0 {name=Mrst
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 2700 0 0 {name=lw74 sig_type=std_logic lab=osx}
+C {devices/lab_pin.sym} 1180 2750 0 0 {name=lw75 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1240 2800 0 0 {name=lw76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1270 2750 0 1 {name=lw77 sig_type=std_logic lab=vss}
+T {W 10 um: empties osx in
+a few ns, so a short pd
+pulse still rearms the shot} 1280 2790 0 0 0.2 0.2 {}
+N 1580 2720 1580 2700 {lab=vdd}
+N 1540 2750 1520 2750 {lab=pd}
+N 1580 2780 1580 2800 {lab=nor1}
+N 1580 2750 1610 2750 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2750 0 0 {name=Mnp1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 2700 0 0 {name=lw78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 2750 0 0 {name=lw79 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1580 2800 0 0 {name=lw80 sig_type=std_logic lab=nor1}
+C {devices/lab_pin.sym} 1610 2750 0 1 {name=lw81 sig_type=std_logic lab=vdd}
+N 1920 2720 1920 2700 {lab=nor1}
+N 1880 2750 1860 2750 {lab=osx}
+N 1920 2780 1920 2800 {lab=en}
+N 1920 2750 1950 2750 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2750 0 0 {name=Mnp2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 2700 0 0 {name=lw82 sig_type=std_logic lab=nor1}
+C {devices/lab_pin.sym} 1860 2750 0 0 {name=lw83 sig_type=std_logic lab=osx}
+C {devices/lab_pin.sym} 1920 2800 0 0 {name=lw84 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1950 2750 0 1 {name=lw85 sig_type=std_logic lab=vdd}
+N 220 3020 220 3000 {lab=en}
+N 180 3050 160 3050 {lab=pd}
+N 220 3080 220 3100 {lab=vss}
+N 220 3050 250 3050 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3050 0 0 {name=Mnn1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3000 0 0 {name=lw86 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 160 3050 0 0 {name=lw87 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 220 3100 0 0 {name=lw88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 250 3050 0 1 {name=lw89 sig_type=std_logic lab=vss}
+N 560 3020 560 3000 {lab=en}
+N 520 3050 500 3050 {lab=osx}
+N 560 3080 560 3100 {lab=vss}
+N 560 3050 590 3050 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 540 3050 0 0 {name=Mnn2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 3000 0 0 {name=lw90 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 500 3050 0 0 {name=lw91 sig_type=std_logic lab=osx}
+C {devices/lab_pin.sym} 560 3100 0 0 {name=lw92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 590 3050 0 1 {name=lw93 sig_type=std_logic lab=vss}
+T {en = pd nor osx: high from
+pd falling until osx
+crosses about 0.45 vdd} 260 3090 0 0 0.2 0.2 {}
+N 900 3020 900 3000 {lab=enb}
+N 860 3050 840 3050 {lab=en}
+N 900 3080 900 3100 {lab=vss}
+N 900 3050 930 3050 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 3050 0 0 {name=Men_n
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 3000 0 0 {name=lw94 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 840 3050 0 0 {name=lw95 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 900 3100 0 0 {name=lw96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 930 3050 0 1 {name=lw97 sig_type=std_logic lab=vss}
+N 1240 3020 1240 3000 {lab=vdd}
+N 1200 3050 1180 3050 {lab=en}
+N 1240 3080 1240 3100 {lab=enb}
+N 1240 3050 1270 3050 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 3050 0 0 {name=Men_p
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 3000 0 0 {name=lw98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 3050 0 0 {name=lw99 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1240 3100 0 0 {name=lw100 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1270 3050 0 1 {name=lw101 sig_type=std_logic lab=vdd}
+T {en inverter} 940 3090 0 0 0.2 0.2 {}
+N 220 3320 220 3300 {lab=tref}
+N 180 3350 160 3350 {lab=en}
+N 220 3380 220 3400 {lab=vtail}
+N 220 3350 250 3350 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3350 0 0 {name=Mbn_vtail
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3300 0 0 {name=lw102 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 160 3350 0 0 {name=lw103 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 220 3400 0 0 {name=lw104 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 250 3350 0 1 {name=lw105 sig_type=std_logic lab=vss}
+N 560 3320 560 3300 {lab=vtail}
+N 520 3350 500 3350 {lab=enb}
+N 560 3380 560 3400 {lab=tref}
+N 560 3350 590 3350 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 3350 0 0 {name=Mbp_vtail
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 3300 0 0 {name=lw106 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 500 3350 0 0 {name=lw107 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 560 3400 0 0 {name=lw108 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 590 3350 0 1 {name=lw109 sig_type=std_logic lab=vdd}
+N 900 3320 900 3300 {lab=cref}
+N 860 3350 840 3350 {lab=en}
+N 900 3380 900 3400 {lab=vcasc}
+N 900 3350 930 3350 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 3350 0 0 {name=Mbn_vcasc
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 3300 0 0 {name=lw110 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 840 3350 0 0 {name=lw111 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 900 3400 0 0 {name=lw112 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 930 3350 0 1 {name=lw113 sig_type=std_logic lab=vss}
+N 1240 3320 1240 3300 {lab=vcasc}
+N 1200 3350 1180 3350 {lab=enb}
+N 1240 3380 1240 3400 {lab=cref}
+N 1240 3350 1270 3350 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 3350 0 0 {name=Mbp_vcasc
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 3300 0 0 {name=lw114 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 1180 3350 0 0 {name=lw115 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1240 3400 0 0 {name=lw116 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1270 3350 0 1 {name=lw117 sig_type=std_logic lab=vdd}
+N 1580 3320 1580 3300 {lab=qref}
+N 1540 3350 1520 3350 {lab=en}
+N 1580 3380 1580 3400 {lab=vquad}
+N 1580 3350 1610 3350 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 3350 0 0 {name=Mbn_vquad
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 3300 0 0 {name=lw118 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 1520 3350 0 0 {name=lw119 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1580 3400 0 0 {name=lw120 sig_type=std_logic lab=vquad}
+C {devices/lab_pin.sym} 1610 3350 0 1 {name=lw121 sig_type=std_logic lab=vss}
+N 1920 3320 1920 3300 {lab=vquad}
+N 1880 3350 1860 3350 {lab=enb}
+N 1920 3380 1920 3400 {lab=qref}
+N 1920 3350 1950 3350 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 3350 0 0 {name=Mbp_vquad
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 3300 0 0 {name=lw122 sig_type=std_logic lab=vquad}
+C {devices/lab_pin.sym} 1860 3350 0 0 {name=lw123 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1920 3400 0 0 {name=lw124 sig_type=std_logic lab=qref}
+C {devices/lab_pin.sym} 1950 3350 0 1 {name=lw125 sig_type=std_logic lab=vdd}
+T {lvt gates at L 0.35 um: under
+10 kohm from 0.3 to 1.7 V at ss,
+where standard devices leave a
+320 kohm gap near 0.9 V} 260 3390 0 0 0.2 0.2 {}
+N 220 3620 220 3600 {lab=bref}
+N 180 3650 160 3650 {lab=en}
+N 220 3680 220 3700 {lab=vbuf}
+N 220 3650 250 3650 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3650 0 0 {name=Mbn_vbuf
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3600 0 0 {name=lw126 sig_type=std_logic lab=bref}
+C {devices/lab_pin.sym} 160 3650 0 0 {name=lw127 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 220 3700 0 0 {name=lw128 sig_type=std_logic lab=vbuf}
+C {devices/lab_pin.sym} 250 3650 0 1 {name=lw129 sig_type=std_logic lab=vss}
+N 560 3620 560 3600 {lab=vbuf}
+N 520 3650 500 3650 {lab=enb}
+N 560 3680 560 3700 {lab=bref}
+N 560 3650 590 3650 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 3650 0 0 {name=Mbp_vbuf
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 3600 0 0 {name=lw130 sig_type=std_logic lab=vbuf}
+C {devices/lab_pin.sym} 500 3650 0 0 {name=lw131 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 560 3700 0 0 {name=lw132 sig_type=std_logic lab=bref}
+C {devices/lab_pin.sym} 590 3650 0 1 {name=lw133 sig_type=std_logic lab=vdd}
+T {each line charges straight
+from its diode node while
+en is high} 260 3690 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 120 -170 0 0 {name=p10 lab=pd}

@@ -20,7 +20,7 @@ xcx1 gp dp sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut}
 xcx2 gn dn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut}
 .ends pcml_buffer
 
-.subckt ditphase vdd vss carrier_p carrier_n ibias vmix band0 band1
+.subckt ditphase vdd vss carrier_p carrier_n ibias vmix pd band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4
 + lo_i_p lo_i_n lo_q_p lo_q_n kiq=0
 
@@ -28,7 +28,7 @@ xcx2 gn dn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut}
 bvdd_div vdd_div vss V = v(vdd, vss) - {clean_div}*(v(vdd, vss) - {vdd})
 
 * bias, whose vtail and vbuf now feed the dividers only
-xbias ibias vmix vtail vcasc vquad vbuf vgate vdd vss bias
+xbias ibias vmix pd vtail vcasc vquad vbuf vgate vdd vss bias
 
 * tail gate: a pfet diode at the tail's density, 100 uA from the ibias diode
 xms1 pd ibias vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2

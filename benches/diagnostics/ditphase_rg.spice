@@ -31,7 +31,7 @@ XCX1 gp dp sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1
 XCX2 gn dn sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1
 .ends cml_buffer_rg
 
-.subckt ditphase vdd vss carrier_p carrier_n ibias vmix band0 band1
+.subckt ditphase vdd vss carrier_p carrier_n ibias vmix pd band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4
 + lo_i_p lo_i_n lo_q_p lo_q_n kiq=0
 
@@ -41,7 +41,7 @@ bvdd_div vdd_div vss V = v(vdd, vss) - {clean_div}*(v(vdd, vss) - {vdd})
 bvdd_buf vdd_buf vss V = v(vdd, vss) - {clean_buf}*(v(vdd, vss) - {vdd})
 
 * bias
-xbias ibias vmix vtail vcasc vquad vbuf_line vgate_line vdd_bias vss bias
+xbias ibias vmix pd vtail vcasc vquad vbuf_line vgate_line vdd_bias vss bias
 
 * ideal copies of the buffers' lines, switched in by a resistor of 1 mohm against 1 Tohm
 rhold_gate vgate_line hold_gate 1meg

@@ -5,7 +5,7 @@
 * operating point (an RC of 1 ms ahead of a unity source), unloaded by what they feed. None of this is part of the IP. The deck sets
 * clean_bias, clean_div, clean_buf, ideal_vgate, ideal_vbuf and ideal_vtail.
 
-.subckt ditphase vdd vss carrier_p carrier_n ibias vmix band0 band1
+.subckt ditphase vdd vss carrier_p carrier_n ibias vmix pd band0 band1
 + fine_i0 fine_i1 fine_i2 fine_i3 fine_i4 fine_q0 fine_q1 fine_q2 fine_q3 fine_q4
 + lo_i_p lo_i_n lo_q_p lo_q_n kiq=0
 
@@ -15,7 +15,7 @@ bvdd_div vdd_div vss V = v(vdd, vss) - {clean_div}*(v(vdd, vss) - {vdd})
 bvdd_buf vdd_buf vss V = v(vdd, vss) - {clean_buf}*(v(vdd, vss) - {vdd})
 
 * bias
-xbias ibias vmix vtail vcasc vquad vbuf_line vgate_line vdd_bias vss bias
+xbias ibias vmix pd vtail vcasc vquad vbuf_line vgate_line vdd_bias vss bias
 
 * ideal copies of the buffers' lines, switched in by a resistor of 1 mohm against 1 Tohm
 rhold_gate vgate_line hold_gate 1meg

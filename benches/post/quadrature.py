@@ -7,7 +7,8 @@ import mixer
 
 def main(argv):
     folder = measure.run_folder(argv)
-    record = measure.Record(folder, "quadrature.dat", extra=("supply", "tank_i", "tank_q", "gate_cm", *mixer.COLUMNS))
+    record = measure.Record(folder, "quadrature.dat",
+                            extra=("supply", "tank_i", "tank_q", "gate_cm", "gate_settled", *mixer.COLUMNS))
     window = record.last_window()
     first = record.first_window()
 
@@ -32,12 +33,11 @@ def main(argv):
     # Mixer figures over whole IF periods at the end of the record
     figures = mixer.record_figures(record)
 
-    # Compare the mean gate level over the last two IF periods, so the AC coupling has settled
+    # Hold the mean gate level over the last IF period against its settled level, the operating point's
     period = 1 / mixer.record_if_hz(record)
     end = record.time[-1]
     last = measure.Window(end - period, end, 1)
-    before = measure.Window(end - 2 * period, end - period, 1)
-    gate_settle_mv = 1e3 * (record.mean("gate_cm", last) - record.mean("gate_cm", before))
+    gate_settle_mv = 1e3 * (record.mean("gate_cm", last) - record.columns["gate_settled"][-1])
 
     return figures + [
         ("locked", i.locked and q.locked),

@@ -5,7 +5,7 @@ ditphase is a quadrature LO generator IP for a 2.4 GHz low-IF receiver in SKY130
 ```
 carrier_p/n ──┬──────────────► ilfd I ── coil I ── cml_buffer I ──► lo_i_p/n ─► mixer quad I
  (50 ohm)     └──(swapped)───► ilfd Q ── coil Q ── cml_buffer Q ──► lo_q_p/n ─► mixer quad Q
-ibias, vmix ─► bias ── vtail, vcasc, vquad ─► both ilfd    vbuf, vgate ─► both buffers
+ibias, vmix, pd ─► bias ── vtail, vcasc, vquad ─► both ilfd    vbuf, vgate ─► both buffers
 band1, band0 ─► both ilfd      fine_i4..0 ─► ilfd I      fine_q4..0 ─► ilfd Q
 ```
 
@@ -17,61 +17,63 @@ Both divider cores are drawn in Magic, so every figure below simulates the extra
 
 | figure | limit | worst | corner | source |
 |---|---|---|---|---|
-| lock at 4.80, 4.88 and 4.96 GHz, drift over the last 20 ns | under 1 deg | 0.125 deg | ss_m40C_1v71, 4.80 GHz | extracted |
-| untrimmed quadrature error, equal fine codes, 4.88 GHz | within 3 deg | -0.485 deg | tt_27C_1v80 | extracted |
-| untrimmed quadrature error, mean plus and minus 3 sigma, 30 samples | within 6 deg | +0.29 deg (-1.31 deg) | tt_27C_1v80 | extracted, mismatch |
+| lock at 4.80, 4.88 and 4.96 GHz, drift over the last 20 ns | under 1 deg | 0.132 deg | ss_m40C_1v71, 4.80 GHz | extracted |
+| untrimmed quadrature error, equal fine codes, 4.88 GHz | within 3 deg | -0.488 deg | tt_27C_1v80 | extracted |
+| untrimmed quadrature error, mean plus and minus 3 sigma, 30 samples | within 6 deg | +0.51 deg (-1.37 deg) | tt_27C_1v80 | extracted, mismatch |
 | phase difference at the pair that lowers it, (0, 31) or (31, 0) | at most 75 deg | 68.1 deg | ff_85C_1v89 | extracted |
 | phase difference at the pair that raises it | at least 105 deg | 111.3 deg | ff_85C_1v89 | extracted |
-| drift at the tuning pairs | under 1 deg | 0.124 deg | ss_m40C_1v71 | extracted |
-| phase-difference ripple, 20 mV peak at 40 MHz on vdd, largest of three pairs | at most 2 deg | 0.067 deg | ff_85C_1v89 | extracted |
-| least LO swing at the mixer gates across codes | at least 250 mV | 555 mV | ff_85C_1v89 | extracted |
-| I to Q swing imbalance across codes | within 1 dB | 0.29 dB | tt_27C_1v80 | extracted |
-| supply current while locked | at most 14 mA | 11.86 mA | tt_27C_1v80 | extracted |
-| model against transistors, phase difference at five fine-code pairs | within 4 deg | 0.81 deg | ss_m40C_1v71 | model against extracted |
-| stretch: lock at 4.70 and 5.06 GHz | under 1 deg | 0.122 deg | ss_m40C_1v71, 5.06 GHz | extracted |
-| stretch: untrimmed quadrature error | within 1.5 deg | -0.485 deg | tt_27C_1v80 | extracted |
+| drift at the tuning pairs | under 1 deg | 0.132 deg | ss_m40C_1v71 | extracted |
+| phase-difference ripple, 20 mV peak at 40 MHz on vdd, largest of three pairs | at most 2 deg | 0.065 deg | ff_85C_1v89 | extracted |
+| least LO swing at the mixer gates across codes | at least 250 mV | 546 mV | ff_85C_1v89 | extracted |
+| I to Q swing imbalance across codes | within 1 dB | 0.33 dB | tt_27C_1v80 | extracted |
+| supply current while locked | at most 14 mA | 11.69 mA | tt_27C_1v80 | extracted |
+| model against transistors, phase difference at five fine-code pairs | within 4 deg | 0.84 deg | ss_m40C_1v71 | model against extracted |
+| stretch: lock at 4.70 and 5.06 GHz | under 1 deg | 0.131 deg | ss_m40C_1v71, 5.06 GHz | extracted |
+| stretch: untrimmed quadrature error | within 1.5 deg | -0.488 deg | tt_27C_1v80 | extracted |
 
-The project holds its own rows for the budgets of the plan and the cases of its reviews, in the same run. The rows marked new came with this release; the last column names the bench of the run that gives each figure. The new rows take their figures from records that the supply and quadrature benches already made, so they add no run and no CPU minutes; the supply bench's record grew by the IF columns of its three pairs.
+The project holds its own rows for the budgets of the plan and the cases of its reviews, in the same run. The rows marked new came with this release; the last column names the bench of the run that gives each figure. The power-down current and the wake-up come from the new `wake` bench, one 0.6 us transient a corner that starts from the power-down operating point (3.8 CPU minutes a corner, 11.4 in all, and as much again for its planted fault). `gate_settled` now holds the gate level against the operating point's, which the same record already carries, so it adds no run.
 
 | own row | limit | worst | corner | bench |
 |---|---|---|---|---|
-| bias settled, supply current over the first and last 20 ns | within 1% | 0.07% | tt_27C_1v80 | quadrature |
-| chosen band against half the carrier, 4.88 GHz | within 1.9% | 1.39% | tt_27C_1v80 | quadrature |
-| locked tank swing, peak differential | at least 500 mV | 726 mV | tt_27C_1v80 | quadrature |
-| LO swing in the lowest band, carrier off | at least 250 mV | 506 mV | ff_85C_1v89 | quadrature |
-| supply ripple at the trimmed pair (0, 31) | at most 2 deg | 0.067 deg | ff_85C_1v89 | supply |
-| supply ripple at the trimmed pair (31, 0) | at most 2 deg | 0.065 deg | ff_85C_1v89 | supply |
+| bias settled, supply current over the first and last 20 ns | within 1% | 0.03% | tt_27C_1v80 | quadrature |
+| chosen band against half the carrier, 4.88 GHz | within 1.9% | 1.40% | tt_27C_1v80 | quadrature |
+| locked tank swing, peak differential | at least 500 mV | 711 mV | tt_27C_1v80 | quadrature |
+| LO swing in the lowest band, carrier off | at least 250 mV | 495 mV | ff_85C_1v89 | quadrature |
+| supply ripple at the trimmed pair (0, 31) | at most 2 deg | 0.065 deg | ff_85C_1v89 | supply |
+| supply ripple at the trimmed pair (31, 0) | at most 2 deg | 0.063 deg | ff_85C_1v89 | supply |
 | lock at every tuning pair | locked | locked | tt_27C_1v80 | tuning |
 | lock under ripple | locked | locked | tt_27C_1v80 | supply |
-| LO swing at the tuning pairs, 4.80 and 4.96 GHz | at least 250 mV | 533 mV | ff_85C_1v89, 4.80 GHz | tuning |
-| I to Q swing imbalance at the tuning pairs, 4.80 and 4.96 GHz | within 1 dB | 0.42 dB | ss_m40C_1v71, 4.80 GHz | tuning |
+| LO swing at the tuning pairs, 4.80 and 4.96 GHz | at least 250 mV | 524 mV | ff_85C_1v89, 4.80 GHz | tuning |
+| I to Q swing imbalance at the tuning pairs, 4.80 and 4.96 GHz | within 1 dB | 0.47 dB | ss_m40C_1v71, 4.80 GHz | tuning |
 | lock at the tuning pairs, 4.80 and 4.96 GHz | locked | locked | tt_27C_1v80, 4.80 GHz | tuning |
-| DC share of each tail that reaches the cross pair | 45 to 55% | 52.3% | ss_m40C_1v71 | quadrature |
-| quad drain potential, pair side against dump side | at most 50 mV | 31.9 mV | tt_27C_1v80 | quadrature |
-| least Vds above vdsat of every tail mirror and cascode | at least 50 mV | 78.0 mV | ff_85C_1v89 | quadrature |
-| least Vds above vdsat of the buffer pair over the last 20 ns, from the transient (new) | at least 0 mV | 131.5 mV | ss_m40C_1v71 | quadrature |
-| ibias pin below vdd | at least 0.4 V | 0.82 V | ss_m40C_1v71 | quadrature |
-| room inside the lock range at fine codes 0 and 31 on the three channels, from the model's fit | at least 0.7% | 1.26% | ss_m40C_1v71 | model |
+| DC share of each tail that reaches the cross pair | 45 to 55% | 51.8% | ss_m40C_1v71 | quadrature |
+| quad drain potential, pair side against dump side | at most 50 mV | 31.0 mV | tt_27C_1v80 | quadrature |
+| least Vds above vdsat of every tail mirror and cascode | at least 50 mV | 78.9 mV | ff_85C_1v89 | quadrature |
+| least Vds above vdsat of the buffer pair over the last 20 ns, from the transient | at least 0 mV | 168.2 mV | ss_m40C_1v71 | quadrature |
+| ibias pin below vdd | at least 0.4 V | 0.81 V | ss_m40C_1v71 | quadrature |
+| room inside the lock range at fine codes 0 and 31 on the three channels, from the model's fit | at least 0.7% | 1.27% | ss_m40C_1v71 | model |
 | highest bias filter corner, AC with every gate it feeds | at most 1 MHz | 0.82 MHz | ff_85C_1v89 | filters |
 | least bias filter loss at 40 MHz | at least 30 dB | 32.9 dB | ff_85C_1v89 | filters |
-| conversion gain of each quad against its twin in the ideal-LO pair, equal codes | within 1 dB | -0.23 dB | ss_m40C_1v71 | quadrature |
-| the same at vmix 0.4 and 0.6 V | within 1 dB | -0.28 dB | ss_m40C_1v71, vmix 0.6 V | quadrature |
+| conversion gain of each quad against its twin in the ideal-LO pair, equal codes | within 1 dB | -0.25 dB | ss_m40C_1v71 | quadrature |
+| the same at vmix 0.4 and 0.6 V | within 1 dB | -0.29 dB | ss_m40C_1v71, vmix 0.6 V | quadrature |
 | I to Q conversion-gain match, equal codes | within 0.1 dB | 0.007 dB | ss_m40C_1v71 | quadrature |
-| conversion gain against the twin at the tuning pairs | within 1 dB | -0.23 dB | ss_m40C_1v71 | tuning |
-| I to Q conversion-gain match at the tuning pairs (open: out of reach) | within 0.1 dB | 0.162 dB, missed | ss_m40C_1v71 | tuning |
+| conversion gain against the twin at the tuning pairs | within 1 dB | -0.25 dB | ss_m40C_1v71 | tuning |
+| I to Q conversion-gain match at the tuning pairs (open: out of reach) | within 0.1 dB | 0.138 dB, missed | ss_m40C_1v71 | tuning |
 | image rejection at equal codes, coils at -0.097% and +0.097% | at least 40 dB | 46.0 dB | tt_27C_1v80, coils at -0.097% | quadrature |
-| mean gate level, last IF period against the one before | within 5 mV | 0.09 mV | ss_m40C_1v71 | quadrature |
-| sidebands of I + jQ at the wanted IF plus and minus 40 MHz, 20 mV peak at 40 MHz on vdd, worst of three pairs (new, open) | at most -60 dBc | -54.3 dBc, missed (-58.7 at tt, -63.5 at ff) | ss_m40C_1v71 | supply |
-| the same estimator on the ideal-LO twin, the estimator's floor (new) | at most -80 dBc | -124.6 dBc | ss_m40C_1v71 | supply |
-| untrimmed quadrature error, coils at -0.097% and +0.097% | within 3 deg | -0.485 deg | tt_27C_1v80, coils at +0.097% | quadrature |
+| mean gate level over the last IF period against its settled level, the operating point's (new definition) | within 5 mV | -0.10 mV | ss_m40C_1v71 | quadrature |
+| current into vdd and ibias with pd high, from the transient before pd falls (new) | at most 10 uA | 0.13 uA | ff_85C_1v89 | wake |
+| wake-up: pd falling to both outputs locked in quadrature and the gate level and every bias line within 5 mV of settled, vmix behind 500 ohm and 10 pF (new) | at most 1 us | 0.37 us | ss_m40C_1v71 | wake |
+| sidebands of I + jQ at the wanted IF plus and minus 40 MHz, 20 mV peak at 40 MHz on vdd, worst of three pairs (open) | at most -60 dBc | -53.2 dBc, missed (-57.6 at tt, -66.4 at ff) | ss_m40C_1v71 | supply |
+| the same estimator on the ideal-LO twin, the estimator's floor | at most -80 dBc | -124.7 dBc | ss_m40C_1v71 | supply |
+| untrimmed quadrature error, coils at -0.097% and +0.097% | within 3 deg | -0.488 deg | tt_27C_1v80, coils at +0.097% | quadrature |
 | pair that lowers the difference, coils at -0.097% and +0.097% | at most 75 deg | 68.7 deg | ff_85C_1v89, coils at -0.097% | tuning |
 | pair that raises the difference, coils at -0.097% and +0.097% | at least 105 deg | 111.3 deg | ff_85C_1v89, coils at +0.097% | tuning |
 
-The I to Q gain match at the extreme tuning pairs follows how long the I and Q switches conduct together on their shared RF node. With the ideal-LO reference pair driven at the same 54.6 and 124.6 degrees the match is 0.309 dB, and a lower gate bias shrinks it (0.051 dB with the gates 0.25 V lower, on the previous LO) while the quads then convert about 1.5 dB over their twins, past `mixer_gain`. The two own rows conflict, and neither is eased. This release's smaller LO brings it from 0.339 to 0.162 dB at ss (`doc/attempts`). At equal codes the match is 0.007 dB or better.
+The I to Q gain match at the extreme tuning pairs follows how long the I and Q switches conduct together on their shared RF node. With the ideal-LO reference pair driven at the same 54.6 and 124.6 degrees the match is 0.309 dB, and a lower gate bias shrinks it (0.051 dB with the gates 0.25 V lower, on the previous LO) while the quads then convert about 1.5 dB over their twins, past `mixer_gain`. The two own rows conflict, and neither is eased. The LO of the previous release brought it from 0.339 to 0.162 dB at ss, and this release's bias reads 0.138 dB (`doc/attempts`). At equal codes the match is 0.007 dB or better.
 
-The ripple sidebands fell from -44.8 dBc to -54.3 dBc at ss, but miss -60 dBc at tt and ss. `make ripple-split` (below) splits the ripple's paths with diagnostic decks: the buffers' loads carry the supply onto the drains, the coupling MIMs pass part of it to the mixer gates, and the dividers' tank common mode reaches the buffer inputs. `doc/failures.rst` and `doc/attempts` give the four designs run, two of which (a pfet-pair buffer and a 3.5 mA tail) broke other rows.
+The ripple sidebands fell from -44.8 dBc to -54.3 dBc at ss in the previous release and read -53.2 dBc with this release's bias, so they still miss -60 dBc at tt and ss. `make ripple-split` (below) splits the ripple's paths with diagnostic decks: the buffers' loads carry the supply onto the drains, the coupling MIMs pass part of it to the mixer gates, and the dividers' tank common mode reaches the buffer inputs. `doc/failures.rst` and `doc/attempts` give the four designs run, two of which (a pfet-pair buffer and a 3.5 mA tail) broke other rows.
 
-The planted faults of `signoff/ditphase.toml` are caught in the same run: the Q core taking the carrier unswapped (schematic and layout) fails the quadrature row at 90 degrees, and the quad's coupling MIMs entered as 6 um instead of 16 um shrink the lock range that the model's fit measures, so the lock margin falls to 0.12% to 0.66% against 0.7%.
+The planted faults of `signoff/ditphase.toml` are caught in the same run: the Q core taking the carrier unswapped (schematic and layout) fails the quadrature row at 90 degrees, the quad's coupling MIMs entered as 6 um instead of 16 um shrink the lock range that the model's fit measures, so the lock margin falls to 0.12% to 0.66% against 0.7%, and the ibias diode and its mirror left on vss, so that the reference switch opens nothing, draw about 200 uA with `pd` high against 10 uA.
 
 The drawn core is signed off on its own by `signoff run signoff/dividers.toml`, whose last line is SIGNOFF PASS on this commit:
 
@@ -100,7 +102,9 @@ You need ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROO
 | `make extracted` | Extracts the drawn dividers into `build/extracted/dividers.spice` for the runs outside sign-off. |
 | `make model` | Compiles the phase-domain model `model/ilfd_adler.va` with OpenVAF into `build/model/ilfd_adler.osdi`. |
 | `make crossings` | The quadrature and tuning benches at the corner crossings, on the extracted dividers (outside CI). |
-| `make powerup` | The `powerup` bench through `signoff sim`: a 1.5 us run from a 1 ns supply ramp at tt and ss (outside CI). |
+| `make powerup` | The `powerup` bench through `signoff sim`: a 2 us run from a 1 us supply ramp with `pd` low at tt and ss, timing lock and the settling of the gate level and bias lines (outside CI). |
+| `make settle` | The `settle` bench through `signoff sim`: the quadrature bench run for 400 ns at the three corners, holding the mixer gate level against the operating point that `gate_settled` takes as settled, and the bias lines' drift (outside CI). |
+| `make wake-pulse` | The `wake` bench through `signoff sim` at ss and ff, started with `pd` low and woken after a 5 ns pd pulse (outside CI). |
 | `make lockrange` | The `model` bench through `signoff sim` at one corner (`CORNER=...`): band, fine range, one-sided lock range by bisection on the carrier, the model's fit and its agreement (outside CI). |
 | `make datasheet` | The tank noise bench and the phase-noise estimate at each corner, then the datasheet's curves from the model fits of the last `make signoff` (outside CI). |
 | `make coupling` | The quadrature bench at tt with the coils coupled by -1%, -0.3%, -0.097%, 0, 0.097%, 0.3% and 1%, through `signoff sim`, printing the error, image rejection and gain match of each (outside CI). |
@@ -116,6 +120,7 @@ You need ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROO
 | ibias | input | 100 uA sunk into a diode-connected nfet_01v8, 0.82 V or more below vdd |
 | band1, band0 | input | static, 0 or vdd, same code for both dividers |
 | fine_i4 to fine_i0, fine_q4 to fine_q0 | input | static, 0 or vdd, one 5-bit code per divider |
+| pd | input | static, 0 or vdd, power-down when high |
 | vmix | input | the mixer's common mode, the DC level of its RF and IF nodes, 0.4 to 0.6 V; it sinks the gate-bias replica's current, 89 to 98 uA |
 | lo_i_p, lo_i_n, lo_q_p, lo_q_n | output | mixer gate nodes, AC-coupled from the CML buffers and biased on `vgate`; each pair drives a passive mixer quad of four nfet_01v8 gates, W 16 um, L 0.15 um |
 
@@ -125,7 +130,9 @@ Each divider (`ilfd`) is a cross-coupled nfet_01v8 pair (W 40 um) on a centre-ta
 
 Each tank carries a fixed MIM pair, a 2-bit band bank and a 5-bit binary fine bank. A band unit is a MIM from each tank node to an nfet_01v8 switch (W 20 um) whose drain and source are held at vss by res_high_po. The LSB is one unit with 8.17 um MIMs, and the MSB is two units with 8.17 x 8.45 um MIMs, so the MSB step is about 2.1 LSB steps. A fine unit is three MIMs: a 2.1 um square from each tank node to the switch's drain and source, and a 2 um square across the switch, so the step is a ratio of MIMs. Bit k has 2^k units that share one switch of 2 um per unit, and every MIM is its own instance.
 
-The bias block sinks ibias into a W/L 8 diode and mirrors it through a pfet_01v8 mirror on vdd into a low-voltage cascode reference (`vtail`), a ladder that sets `vcasc` and `vquad`, a density replica of the buffer pair on a res_high_po that sets `vbuf` (about 1.16 V at tt), and a replica of one mixer switch finger (nfet_01v8, W 8 um, L 0.15 um) fed 100 uA with its source on `vmix`, which sets `vgate`. vtail, vcasc, vquad and vbuf reach the dividers and buffers through a res_high_po and MIM filter. vgate feeds no mirror gate, so the replica drives it directly into about 21 pF of MIM, which holds it at about 150 ohm at 40 MHz. The CML buffers are AC-coupled nfet_01v8 pairs (W 40 um) with 370 ohm res_high_po loads and a 2.5 mA tail mirror without a cascode, and a 2.4 um MIM from each gate to the opposite drain cancels the pair's Miller load on the tank. Each drain reaches its mixer gate through a 0.5 pF MIM, and a 0.67 kohm res_high_po biases the gate from `vgate`, one threshold above the mixer's common mode. The low gate resistor puts the gates' high-pass near 400 MHz, so that less of the drains' supply ripple reaches the mixer, at the price of a smaller LO (555 to 718 mV at the gates).
+The bias block sinks ibias into a W/L 8 diode and mirrors it through a pfet_01v8 mirror on vdd into a low-voltage cascode reference (`vtail`), a ladder that sets `vcasc` and `vquad`, a density replica of the buffer pair on a res_high_po that sets `vbuf` (about 1.16 V at tt), and a replica of one mixer switch finger (nfet_01v8, W 8 um, L 0.15 um) fed 100 uA with its source on `vmix`, which sets `vgate`. vtail, vcasc, vquad and vbuf reach the dividers and buffers through a res_high_po and MIM filter (time constants of 200 to 600 ns). vgate feeds no mirror gate, so the replica drives it directly into about 19 pF of MIM, which holds it at about 170 ohm at 40 MHz. The tail reference's cascode device takes its gate from a diode of its own, and the ladder is three identical branches (75 uA), so that both come up quickly at wake.
+
+The `pd` input powers the block down: four nfets pull the filtered lines to vss, a pfet turns the mirror off at its gates, an nfet at the joined sources of the ibias diode and its mirror opens the reference, and an nfet ties vgate to vmix. When `pd` falls, a one-shot (a 200 um res_high_po into two 30 um MIMs, then a NOR gate with `pd`) closes an lvt transmission gate across each filter resistor for about 390 to 540 ns, so every line charges from its diode node. Nothing else in the block switches, and none of it draws current while running. The CML buffers are AC-coupled nfet_01v8 pairs (W 40 um) with 370 ohm res_high_po loads and a 2.5 mA tail mirror without a cascode, and a 2.4 um MIM from each gate to the opposite drain cancels the pair's Miller load on the tank. Each drain reaches its mixer gate through a 0.5 pF MIM, and a 0.67 kohm res_high_po biases the gate from `vgate`, one threshold above the mixer's common mode. The low gate resistor puts the gates' high-pass near 400 MHz, so that less of the drains' supply ripple reaches the mixer, at the price of a smaller LO (555 to 718 mV at the gates).
 
 The layout (`layout/dividers.tcl`) places the kit's Magic device generators and draws straight metal. Each core's fine bank is a 3 x 13 array of units with bit 0 at its centre, every other bit mirrored about the centre in both directions, and dummy units at both ends. The band bank places its LSB unit between the two MSB units, with dummies outside. The Q core is the mirror image of the I core. Both carrier lines reach both quads with equal length, layers and via counts, and they swap once, symmetrically, in the gap between the cores. The tank ports leave on met5 at the top edge towards the coils.
 
@@ -169,8 +176,10 @@ Other records, each from the run named:
 | carrier wiring capacitance | 54.1 fF on carrier_p, 54.4 fF on carrier_n | the same extraction |
 | fine range, code 0 to 31, free-running in the band the 4.88 GHz search picks | 3.20% of f0 at tt, 3.83% at ss, 2.48% at ff. The range follows the MIM corner, because near lock the coil pins the tank capacitance. | the model bench of the sign-off run, extracted dividers |
 | one-sided lock range, fine codes 16, above and below the free-running frequency | +4.46% and -5.05% of f0 at tt, +4.58% and -5.37% at ss, +4.28% and -4.75% at ff, each edge to 0.1% of the carrier by seven bisection steps, with the coils uncoupled. This is below the plan's 5.0% budget above f0. The band offset plus the fine detuning of code 0 or 31 stays at least 1.26% inside it on all three channels (least at ss, 4.80 GHz, Q at code 0), the own row `lock_margin`. | the model bench of the sign-off run, extracted dividers |
-| power-up from a 1 ns supply ramp, 1.5 us | locked in quadrature at 1.5 us at tt and ss (error +0.53 and +0.41 deg with the coils at +0.1%). Supply current at 0.5, 1.0 and 1.5 us: 4.04, 10.66 and 11.68 mA at tt, 2.15, 9.55 and 11.37 mA at ss, so at 1.5 us the current at tt is still 1.9% below the 11.9 mA of the operating point. About 16 minutes wall for both corners side by side. This run is from the buffer before this release, and has not been repeated. | `make powerup` (the `powerup` bench through `signoff sim`), extracted dividers, previous release |
-| bias filter corners, AC with every gate they feed | vtail 0.54 to 0.82 MHz, vcasc, vquad and vbuf lower; 32.9 dB or more at 40 MHz. `vgate` has no filter: it feeds no mirror gate, and its replica drives it into about 21 pF. | `filters` bench of the sign-off run |
+| power-up from a 1 us supply ramp with `pd` low, 2 us | both outputs locked within 1 degree of their final phase at 0.98 us at tt and 1.14 us at ss after the ramp starts, the gate level within 5 mV of settled at 0.98 and 1.13 us, every bias line at 1.06 and 1.27 us (vquad at tt, vtail at ss). Supply current at 1.0, 1.5 and 2.0 us: 10.57, 11.55 and 11.59 mA at tt, 4.22, 11.04 and 11.27 mA at ss. About 13 minutes wall for both corners side by side. | `make powerup` (the `powerup` bench through `signoff sim`), extracted dividers |
+| settled gate level, 400 ns from the operating point | the gate level over the last IF period of the benches' window (43 to 50 ns) lies -0.08, -0.09 and -0.06 mV from the operating point's at tt, ss and ff, and +0.016, +0.028 and +0.009 mV at 400 ns, which is why `gate_settled` takes the operating point as settled. Between the window and 400 ns the supply current falls by 0.57, 0.59 and 0.48% and the bias lines move by 1.7 mV at most (vquad at tt), with vtail within 0.66 mV since it has four times the MIM (1.13% and 1.34 mV with one). | `make settle` (the `settle` bench through `signoff sim`), extracted dividers |
+| wake-up after a 5 ns pd pulse, started with `pd` low | the one-shot rearms, and the wake-up from the pulse's falling edge is 0.22 us at ss (vtail last) and 0.20 us at ff (vquad last) | `make wake-pulse` (the `wake` bench through `signoff sim` with `pd_pulse=1`, `pd_width=5n`), extracted dividers |
+| bias filter corners, AC with every gate they feed | vtail 0.47 to 0.68 MHz, vcasc 0.52 to 0.82 MHz, vquad 0.26 to 0.39 MHz and vbuf 0.32 to 0.47 MHz (time constants of 195 to 610 ns); 32.9 dB or more at 40 MHz. `vgate` has no filter: it feeds no mirror gate, and its replica drives it into about 19 pF. | `filters` bench of the sign-off run |
 | where the mismatch error comes from, 30 samples at tt | The LO error is -0.51 deg on average (the coils' +0.097% coupling) and 0.80 deg at 3 sigma. The buffers add 0.77 deg at 3 sigma (LO error less tank error). At the tanks the error is 0.62 deg at 3 sigma and follows the free-running mismatch of the dividers (3 sigma 0.057% of f0) at -10.8 deg per % with a correlation of -0.99. | `tank_error_deg`, `error_deg` and `free_running_mismatch_pct` of the mismatch samples in the sign-off run |
 | CPU time of the sign-off run | 172 CPU minutes for both configurations, 23 min 29 s wall on 8 cores. The model bench makes 20 runs of 80 ns, four at a time. The new rows `ripple_sidebands`, `ripple_sideband_floor` and `buffer_pair_margin` read the records of the supply and quadrature benches, so they add no run. | `make signoff` |
 | whole sign-off run | `ditphase`: spec 942 s and faults 419 s on 8 cores. `dividers`: DRC 6 s, LVS 2 s, extraction 2 s, core bench 42 s, fault 4 s | `make signoff` |
