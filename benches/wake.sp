@@ -37,15 +37,21 @@ save i(vdut_vdd) i(vibias_sense) v(xdut.vtail) v(xdut.vcasc) v(xdut.vquad) v(xdu
 save v(xdut.xbias.en) v(vdd)
 tran 20p 600n
 
-* length of the one-shot, from pd falling to its enable falling through half the supply
+* length of the one-shot, from pd falling to its enable falling through half the supply; with high
+* passives it can outlast the run, which then ends with the lines settled on their diode nodes
 let en_level = v(xdut.xbias.en) - v(vdd)/2
 let pd_level = v(pd) - v(vdd)/2
-let en_fall = -1
-let pd_edge = -1
-meas tran pd_edge when pd_level=0 fall=1
-meas tran en_fall when en_level=0 fall=1 from=11n
-let oneshot_ns = 1e9*(en_fall - pd_edge)
-echo "oneshot_ns = $&oneshot_ns"
+let en_last = en_level[length(en_level) - 1]
+let oneshot_open = en_last gt 0
+echo "oneshot_open = $&oneshot_open"
+if en_last lt 0
+  let en_fall = -1
+  let pd_edge = -1
+  meas tran pd_edge when pd_level=0 fall=1
+  meas tran en_fall when en_level=0 fall=1 from=11n
+  let oneshot_ns = 1e9*(en_fall - pd_edge)
+  echo "oneshot_ns = $&oneshot_ns"
+end
 
 let carrier = v(src_p) - v(src_n)
 let lo_i = v(lo_i_p) - v(lo_i_n)

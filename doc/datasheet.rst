@@ -206,7 +206,10 @@ transmission gate closed across each bias filter resistor for 384 ns (ff) to
 so every line charges straight from its diode node instead of through its
 filter. The replica rebuilds ``vgate`` with its 100 uA meanwhile. The filters
 close again once every line has settled, and the one-shot draws no current
-while you run. A pd pulse of 5 ns, the shortest that was run, rearms it fully.
+while you run. With high-corner passives it lasts longer: at tt and at ss,
+85 C, 1.71 V with high resistance and capacitance it was still on at the end
+of the 0.6 us run, with every line settled on its diode node, and the wake-up
+there was 0.33 and 0.35 us (``make crossings``). A pd pulse of 5 ns, the shortest that was run, rearms it fully.
 
 .. list-table::
    :header-rows: 1

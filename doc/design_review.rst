@@ -928,11 +928,11 @@ fixed on its findings before it was built.
      - major
      - As W2. Such a record now gives no wake-up time, so the row fails as
        not measured. Sign-off counts a planted fault only when a met figure
-       turns into a missed one, so the planted fault of this part leaves
-       the reference unswitched instead.
+       turns into a missed one, so the planted fault of this part drives
+       the vquad bypass pfet from the enable instead of its inverse.
      - Test ``test_wake_not_reached`` (``wake_stuck``); planted fault
-       ``reference_not_switched``, which must fail ``power_down_current``.
-     - fixed; the planted fault is caught at about 200 uA
+       ``bypass_pfet_on_en``, which must fail ``filter_loss``.
+     - fixed; the planted fault leaves about 4 dB of loss at 40 MHz
    * - W4
      - ff: the one-shot ended at 309 ns with vquad 21 mV and vcasc 13 mV
        short, because the 25 uA ladder charges about 5.5 pF.

@@ -432,10 +432,14 @@ planted fault as caught only when a met figure turns into a missed one. An
 extrapolation of the slow line's decay gave a figure at tt (1.31 us with the
 vtail bypass off), but at ss the phase was still moving and at ff a second
 line was drifting away, so no honest figure came out at every corner, and the
-extrapolation was dropped. The planted fault of this part leaves the ibias
-diode and its mirror on vss, which the power-down current row catches at
-about 200 uA; the missing-bypass case stays covered by the line check and its
-tests.
+extrapolation was dropped. A fault that leaves the ibias diode and its mirror
+on vss, so that the reference switch opens nothing, was caught by the
+power-down current row at about 200 uA, but its run costs a wake-up bench at
+every corner (about 6 minutes of CI). The planted fault of this part drives
+the pfet of the vquad bypass gate from the enable instead of its inverse, so
+that it stays on while the circuit runs, which the filter bench catches in
+seconds (about 4 dB of loss left at 40 MHz). The missing-bypass case stays
+covered by the line check and its tests.
 
 Tail line disturbed when the oscillation starts
 -----------------------------------------------
@@ -447,3 +451,16 @@ the line then relaxes through its filter (about 290 ns). vtail now has four
 30x30 um MIMs instead of one and a 26 um filter resistor instead of 48 um, for
 the same corner, so the same charge moves it about half as much: 0.66 mV and
 0.57% at tt. The other lines move the supply less and were left as they were.
+
+One-shot longer than the wake-up run
+------------------------------------
+
+At the corners the one-shot lasts 384 to 543 ns, but ``make crossings`` found
+it still on at the end of the 0.6 us wake-up run at tt and at ss, 85 C,
+1.71 V with high-corner passives, where the res_high_po and the MIMs are both
+at their high ends. The deck's measure of the one-shot's length then found
+nothing, which voided every figure of those runs. The deck now prints
+``oneshot_open`` when the enable is still high at the end and measures the
+length only otherwise. The one-shot was kept: the lines had settled on their
+diode nodes by 0.33 and 0.35 us, and the review measured no step above about
+2 mV when the filters close.

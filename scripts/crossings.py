@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ditphase.limits.toml"
 CONFIG = ROOT / "signoff" / "ditphase.toml"
-BENCHES = ("quadrature", "tuning")
+BENCHES = ("quadrature", "tuning", "wake", "filters")
 
 # Crossings of the specification's ranges that the locked corners leave out
 CROSSINGS = [
@@ -66,7 +66,7 @@ def config_head(writer, name, limits, config, corners):
 
 
 def rows(*sources):
-    """Rows of the two benches that hold at every corner, with no sample run."""
+    """Rows of those benches that hold at every corner, with no sample run."""
     for source in sources:
         for row in source.get("spec", []):
             if row["figure"].split(".")[0] in BENCHES and "samples" not in row and "corners" not in row:

@@ -31,7 +31,7 @@ Both divider cores are drawn in Magic, so every figure below simulates the extra
 | stretch: lock at 4.70 and 5.06 GHz | under 1 deg | 0.131 deg | ss_m40C_1v71, 5.06 GHz | extracted |
 | stretch: untrimmed quadrature error | within 1.5 deg | -0.488 deg | tt_27C_1v80 | extracted |
 
-The project holds its own rows for the budgets of the plan and the cases of its reviews, in the same run. The rows marked new came with this release; the last column names the bench of the run that gives each figure. The power-down current and the wake-up come from the new `wake` bench, one 0.6 us transient a corner that starts from the power-down operating point (3.8 CPU minutes a corner, 11.4 in all, and as much again for its planted fault). `gate_settled` now holds the gate level against the operating point's, which the same record already carries, so it adds no run.
+The project holds its own rows for the budgets of the plan and the cases of its reviews, in the same run. The rows marked new came with this release; the last column names the bench of the run that gives each figure. The power-down current and the wake-up come from the new `wake` bench, one 0.6 us transient a corner that starts from the power-down operating point (3.8 CPU minutes a corner run alone, 16.8 CPU minutes for the three corners in the sign-off run, where they share the cores). Its planted fault is caught by the filter bench in seconds. `gate_settled` now holds the gate level against the operating point's, which the same record already carries, so it adds no run.
 
 | own row | limit | worst | corner | bench |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The I to Q gain match at the extreme tuning pairs follows how long the I and Q s
 
 The ripple sidebands fell from -44.8 dBc to -54.3 dBc at ss in the previous release and read -53.2 dBc with this release's bias, so they still miss -60 dBc at tt and ss. `make ripple-split` (below) splits the ripple's paths with diagnostic decks: the buffers' loads carry the supply onto the drains, the coupling MIMs pass part of it to the mixer gates, and the dividers' tank common mode reaches the buffer inputs. `doc/failures.rst` and `doc/attempts` give the four designs run, two of which (a pfet-pair buffer and a 3.5 mA tail) broke other rows.
 
-The planted faults of `signoff/ditphase.toml` are caught in the same run: the Q core taking the carrier unswapped (schematic and layout) fails the quadrature row at 90 degrees, the quad's coupling MIMs entered as 6 um instead of 16 um shrink the lock range that the model's fit measures, so the lock margin falls to 0.12% to 0.66% against 0.7%, and the ibias diode and its mirror left on vss, so that the reference switch opens nothing, draw about 200 uA with `pd` high against 10 uA.
+The planted faults of `signoff/ditphase.toml` are caught in the same run: the Q core taking the carrier unswapped (schematic and layout) fails the quadrature row at 90 degrees, the quad's coupling MIMs entered as 6 um instead of 16 um shrink the lock range that the model's fit measures, so the lock margin falls to 0.12% to 0.66% against 0.7%, and the pfet of the vquad bypass gate driven from the one-shot's enable instead of its inverse stays on across the vquad filter while the circuit runs, so the filter keeps about 4 dB of loss at 40 MHz against 30 dB.
 
 The drawn core is signed off on its own by `signoff run signoff/dividers.toml`, whose last line is SIGNOFF PASS on this commit:
 
@@ -101,7 +101,7 @@ You need ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROO
 | `make layout` | Draws the `dividers` cell into `build/layout/dividers.gds` with `layout/dividers.tcl`. |
 | `make extracted` | Extracts the drawn dividers into `build/extracted/dividers.spice` for the runs outside sign-off. |
 | `make model` | Compiles the phase-domain model `model/ilfd_adler.va` with OpenVAF into `build/model/ilfd_adler.osdi`. |
-| `make crossings` | The quadrature and tuning benches at the corner crossings, on the extracted dividers (outside CI). |
+| `make crossings` | The quadrature, tuning, wake-up and filter benches at the corner crossings, on the extracted dividers (outside CI). |
 | `make powerup` | The `powerup` bench through `signoff sim`: a 2 us run from a 1 us supply ramp with `pd` low at tt and ss, timing lock and the settling of the gate level and bias lines (outside CI). |
 | `make settle` | The `settle` bench through `signoff sim`: the quadrature bench run for 400 ns at the three corners, holding the mixer gate level against the operating point that `gate_settled` takes as settled, and the bias lines' drift (outside CI). |
 | `make wake-pulse` | The `wake` bench through `signoff sim` at ss and ff, started with `pd` low and woken after a 5 ns pd pulse (outside CI). |
@@ -117,7 +117,7 @@ You need ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROO
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V with digital ripple |
 | carrier_p, carrier_n | input | 300 mV peak per side behind 50 ohm, AC-coupled and unterminated on chip |
-| ibias | input | 100 uA sunk into a diode-connected nfet_01v8, 0.82 V or more below vdd |
+| ibias | input | 100 uA sunk into a diode-connected nfet_01v8, 0.81 V or more below vdd; with `pd` high the reference is open and the pin rises to vdd |
 | band1, band0 | input | static, 0 or vdd, same code for both dividers |
 | fine_i4 to fine_i0, fine_q4 to fine_q0 | input | static, 0 or vdd, one 5-bit code per divider |
 | pd | input | static, 0 or vdd, power-down when high |
@@ -215,18 +215,18 @@ The supply ripple's paths, from `make ripple-split` on the design before this ch
 
 The buffers' loads are the main path, and the dividers' tank common mode, which reaches the buffer inputs through their input MIMs, is the second: neither alone gets under -60 dBc at ss. The ideal-LO twin reads -124 to -142 dBc on the same records. The candidates that followed are in `doc/attempts`.
 
-Crossings, run once by `make crossings` on the extracted dividers on this commit, with every row of the quadrature and tuning benches that holds at every corner (coils at +0.097%; the gain figure is each quad over its twin at the tuning pairs, whose worst is shown):
+Crossings, run once by `make crossings` on the extracted dividers on this release, with every row of the quadrature, tuning, wake-up and filter benches that holds at every corner (coils at +0.097%; the gain figure is each quad over its twin at the tuning pairs, whose worst is shown). With high passives the one-shot outlasted the 0.6 us wake-up run, and the run's length measure of it found nothing, which voided those three wake-up runs; the deck now prints `oneshot_open` instead, and the wake-up and power-down figures of those three crossings come from `signoff sim build/crossings/crossings.toml wake` with the mended deck:
 
-| crossing | quadrature error | tuning pairs at 4.88 GHz | least LO swing | largest imbalance | band offset at 4.88 GHz | least tail margin | least buffer pair margin | gain over the twin | least image rejection | lock at every pair, 4.80 to 4.96 GHz |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 85 C, 1.71 V, high passives | -0.39 deg | 53.8 and 125.0 deg | 702 mV | 0.32 dB | +0.11% | 84 mV | 36 mV | -0.23 dB | 48.0 dB | yes |
-| ff, -40 C, 1.89 V, low passives | -0.31 deg | 68.0 and 111.0 deg | 575 mV | 0.17 dB | +0.01% | 124 mV | 585 mV | +0.44 dB | 48.9 dB | yes |
-| ff, 85 C, 1.71 V, low passives | -0.28 deg | 67.9 and 111.0 deg | 541 mV | 0.13 dB | -0.41% | 63 mV | 375 mV | -0.26 dB | 50.2 dB | yes |
-| ss, -40 C, 1.71 V, low passives | -0.33 deg | 68.1 and 111.0 deg | 555 mV | 0.09 dB | -0.12% | 92 mV | 432 mV | -0.53 dB | 48.1 dB | yes |
-| ff, 85 C, 1.89 V, high passives | -0.36 deg | 54.9 and 124.0 deg | 704 mV | 0.35 dB | +0.18% | 138 mV | 205 mV | +0.63 dB | 48.8 dB | yes |
-| tt, 27 C, 1.80 V, high passives | -0.39 deg | 55.3 and 124.0 deg | 705 mV | 0.29 dB | +0.24% | 128 mV | 163 mV | +0.42 dB | 47.8 dB | yes |
-| tt, 27 C, 1.80 V, low passives | -0.31 deg | 68.1 and 111.0 deg | 556 mV | 0.05 dB | -0.22% | 84 mV | 470 mV | -0.31 dB | 49.1 dB | yes |
+| crossing | quadrature error | tuning pairs at 4.88 GHz | least LO swing | largest imbalance | band offset at 4.88 GHz | least tail margin | least buffer pair margin | gain over the twin | least image rejection | lock at every pair, 4.80 to 4.96 GHz | wake-up | power-down current |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 85 C, 1.71 V, high passives | -0.41 deg | 53.7 and 125.4 deg | 618 mV | 0.87 dB | +0.09% | 93 mV | 80 mV | -0.30 dB | 47.7 dB | yes | 0.35 us | 0.014 uA |
+| ff, -40 C, 1.89 V, low passives | -0.31 deg | 68.2 and 111.2 deg | 553 mV | 0.24 dB | +0.02% | 125 mV | 600 mV | +0.43 dB | 48.9 dB | yes | 0.26 us | 0.016 uA |
+| ff, 85 C, 1.71 V, low passives | -0.29 deg | 67.9 and 111.5 deg | 501 mV | 0.36 dB | -0.41% | 66 mV | 399 mV | -0.30 dB | 50.1 dB | yes | 0.26 us | 0.097 uA |
+| ss, -40 C, 1.71 V, low passives | -0.34 deg | 68.1 and 111.2 deg | 522 mV | 0.31 dB | -0.11% | 93 mV | 453 mV | -0.55 dB | 48.0 dB | yes | 0.32 us | 0.016 uA |
+| ff, 85 C, 1.89 V, high passives | -0.37 deg | 54.9 and 124.4 deg | 639 mV | 0.77 dB | +0.18% | 141 mV | 230 mV | +0.60 dB | 48.7 dB | yes | 0.31 us | 0.13 uA |
+| tt, 27 C, 1.80 V, high passives | -0.39 deg | 55.4 and 123.8 deg | 647 mV | 0.57 dB | +0.24% | 131 mV | 192 mV | +0.39 dB | 47.7 dB | yes | 0.33 us | 0.015 uA |
+| tt, 27 C, 1.80 V, low passives | -0.31 deg | 68.2 and 111.2 deg | 524 mV | 0.29 dB | -0.21% | 85 mV | 487 mV | -0.33 dB | 49.0 dB | yes | 0.26 us | 0.015 uA |
 
-Every one of those rows is met at every crossing but the I to Q gain match at the tuning pairs, which is open there as at the corners (-0.03 to 0.16 dB). The gain over the twin at ff, 85 C, 1.89 V with high passives, which the previous buffer took to 1.12 dB, is now +0.63 dB, because the lower gate resistors cost LO swing at every corner. The crossings run no supply bench, so the sidebands there are not recorded. The passives decide the band frequencies and the tuning reach, as on the first cut. The first crossings run, on the schematic with a narrower quad, lost lock at ss, 85 C and 1.71 V on the 4.80 GHz channel (`doc/failures.rst`).
+Every one of those rows is met at every crossing but the I to Q gain match at the tuning pairs, which is open there as at the corners (-0.02 to 0.14 dB). The filter corners stay at 0.91 MHz or below, with 32.4 dB or more at 40 MHz. The crossings run no supply bench, so the sidebands there are not recorded. The passives decide the band frequencies and the tuning reach, as on the first cut. The first crossings run, on the schematic with a narrower quad, lost lock at ss, 85 C and 1.71 V on the 4.80 GHz channel (`doc/failures.rst`).
 
-`doc/failures.rst` keeps the design failures met so far, `doc/attempts` the attempts at the open rows, and `doc/design_review.rst` the review findings with the runs that cover them. `signoff/pending` holds two open rows with their best figures, `tuning_gain_match` (out of reach) and `ripple_sidebands` (missed after four recorded attempts), the crossing case below, the sidebands on the edge channels as an own row not built yet, and the `bias` and `cml_buffer` cells, whose locked limits wait for their layouts. Every other row of the specification and of the project is built and met at every corner. One project test is a listed miss (`xfail`): `test_band_search_fails_without_tank_kick`, because the tanks now start without their differential kick (`doc/failures.rst`).
+`doc/failures.rst` keeps the design failures met so far, `doc/attempts` the attempts at the open rows, and `doc/design_review.rst` the review findings with the runs that cover them. `signoff/pending` holds two open rows with their best figures, `tuning_gain_match` (out of reach) and `ripple_sidebands` (missed after four recorded attempts), the sidebands on the edge channels as an own row not built yet, and the `bias` and `cml_buffer` cells, whose locked limits wait for their layouts. Every other row of the specification and of the project is built and met at every corner. One project test is a listed miss (`xfail`): `test_band_search_fails_without_tank_kick`, because the tanks now start without their differential kick (`doc/failures.rst`).
