@@ -181,9 +181,9 @@ Other records, each from the run named:
 | wake-up after a 5 ns pd pulse, started with `pd` low | the one-shot rearms, and the wake-up from the pulse's falling edge is 0.22 us at ss (vtail last) and 0.20 us at ff (vquad last) | `make wake-pulse` (the `wake` bench through `signoff sim` with `pd_pulse=1`, `pd_width=5n`), extracted dividers |
 | bias filter corners, AC with every gate they feed | vtail 0.47 to 0.68 MHz, vcasc 0.52 to 0.82 MHz, vquad 0.26 to 0.39 MHz and vbuf 0.32 to 0.47 MHz (time constants of 195 to 610 ns); 32.9 dB or more at 40 MHz. `vgate` has no filter: it feeds no mirror gate, and its replica drives it into about 19 pF. | `filters` bench of the sign-off run |
 | where the mismatch error comes from, 30 samples at tt | The LO error is -0.51 deg on average (the coils' +0.097% coupling) and 0.80 deg at 3 sigma. The buffers add 0.77 deg at 3 sigma (LO error less tank error). At the tanks the error is 0.62 deg at 3 sigma and follows the free-running mismatch of the dividers (3 sigma 0.057% of f0) at -10.8 deg per % with a correlation of -0.99. | `tank_error_deg`, `error_deg` and `free_running_mismatch_pct` of the mismatch samples in the sign-off run |
-| CPU time of the sign-off run | 172 CPU minutes for both configurations, 23 min 29 s wall on 8 cores. The model bench makes 20 runs of 80 ns, four at a time. The new rows `ripple_sidebands`, `ripple_sideband_floor` and `buffer_pair_margin` read the records of the supply and quadrature benches, so they add no run. | `make signoff` |
-| whole sign-off run | `ditphase`: spec 942 s and faults 419 s on 8 cores. `dividers`: DRC 6 s, LVS 2 s, extraction 2 s, core bench 42 s, fault 4 s | `make signoff` |
-| CI wall time | 26 min 5 s (179 CPU minutes), exit 0, 252 project tests passed and 1 listed miss (xfail), last sign-off lines SIGNOFF OPEN for `ditphase` (only `tuning_gain_match`, out of reach, and `ripple_sidebands` open) and SIGNOFF PASS for `dividers`; spec 962 s and faults 430 s for `ditphase` | `bash .ci/run` on a clean clone with an empty HOME |
+| CPU time of the sign-off run | Not measured on its own for this release. The bench runs of `ditphase` that signoff times (every bench but the model bench's command) took 126 CPU minutes in the first clean-clone CI run of this change, the wake-up bench 16.8 of them; the model bench makes 20 runs of 80 ns a corner, four at a time, about 9.5 minutes wall a corner. The new `gate_settled` reads the quadrature record, so it adds no run. | the CI run below |
+| whole sign-off run | `ditphase`: spec 1096 s and faults 750 s on 8 cores, the faults' time set by the model bench of `coupling_mim_6um` (749 s; `bypass_pfet_on_en` takes 5 s). `dividers`: spec 49 s, fault 4 s | the CI run below |
+| CI wall time | 33 min 31 s (200 CPU minutes by `/usr/bin/time`), exit 0, 269 project tests passed and 1 listed miss (xfail), last sign-off lines SIGNOFF OPEN for `ditphase` (only `tuning_gain_match`, out of reach, and `ripple_sidebands` open) and SIGNOFF PASS for `dividers`. This is 3.5 minutes over the 30 minute aim: the wake-up bench added about 2 minutes to the spec stage, and the planted faults' stage, which runs the model bench again, took 750 s against 430 s in the previous release, which has not been explained. | `bash .ci/run` on a clean clone of this change with an empty HOME |
 
 Quadrature error against the coupling of the two coils' windings at tt, equal fine codes, 4.88 GHz, from one `make coupling` run on this commit (the quadrature bench through `signoff sim`, extracted dividers, band 1 in every run):
 
