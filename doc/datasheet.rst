@@ -95,9 +95,13 @@ step through the four band codes and keep the one whose free-running
 frequency lies nearest half the carrier. The benches do exactly this in one
 transient, 8 ns a code. Then turn the carrier on and set the fine codes from
 the receiver's image-rejection measurement, moving ``fine_i`` and ``fine_q``
-in opposite directions from 16. One code step of one divider moves the
-phase difference by about 0.7 to 1.2 degrees, depending on the corner. Both
-outputs stay locked at the extreme pairs and at equal codes on all three
+in opposite directions from 16. On average one code step of one divider
+moves the phase difference by 0.7 to 1.1 degrees, depending on the corner:
+the reach from (0, 31) to (31, 0) under Phase difference against the fine
+codes, over its 62 steps. Single steps are uneven, because neighbouring
+fine-bit lines couple in the drawn bank (at tt the free-running frequency
+steps by 0.45 to 2.76 LSB around code 7), and the angle's steps follow them.
+Both outputs stay locked at the extreme pairs and at equal codes on all three
 channels at every corner.
 
 A carrier dropout can make one divider relock in its other state, which
@@ -804,6 +808,6 @@ and an on-chip balun divider.
 
 The published divider measures 55 degrees of tuning from one core and 100
 degrees differentially, around quadrature, with a 15 to 17% lock range. This
-design trades reach for resolution: 46 to 73 degrees differentially over
+design trades reach for resolution: 43 to 68 degrees differentially over
 the pairs (0, 31) to (31, 0), so that one code step moves the angle by about 1
-degree, with a lock range of about 9% in all.
+degree on average, with a lock range of about 9% in all.

@@ -356,6 +356,13 @@ extracted dividers, unless it says otherwise.
      - Reading the files.
      - mended, except the band search's settling, which the band re-centring
        of the margin work takes up
+   * - E8
+     - The datasheet gave 0.7 to 1.2 degrees as one fine step, an average
+       over the reach; single drawn steps are uneven (E2).
+     - minor
+     - The datasheet gives the average and the unevenness.
+     - Reading the datasheet.
+     - mended
 
 Review of the plan for the receiver
 -----------------------------------
